@@ -1,0 +1,65 @@
+nelvo loop gain by two tian probes
+.include cells/nelvo_core.spice
+
+* the leaf blocks are wired as in nelvo, with a probe at the ladder tap and one at the pass gate
+VS vsup 0 {vdd}
+RS vsup vin 0.1
+VR vrefs 0 0.6
+RR vrefs vref 20k
+VT4 t4s 0 {vdd}
+RT4 t4s t4 1k
+RT3 t3 0 1k
+RT2 t2 0 1k
+RT1 t1 0 1k
+RT0 t0 0 1k
+xbias vin 0 pbias pcas nbias ncas nelvo_bias
+xea vin 0 vref fbin a vout iadp pbias pcas nbias ncas nelvo_ea
+xbuf vin a gdrive sns pbias nelvo_buf
+xsre 0 gdrive sns nbias nelvo_sre
+xpass vin 0 gpass vout iadp nelvo_pass
+xladder vout fb t4 t3 t2 t1 t0 vin 0 nelvo_ladder
+CL vout 0 1n
+IL vout 0 {iload}
+
+VPF fbin fb dc 0 ac 0
+IPF 0 fb dc 0 ac 0
+VPG gpass gdrive dc 0 ac 0
+IPG 0 gdrive dc 0 ac 0
+
+* tian: T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv from the voltage run, Ti from the current run
+.control
+set num_threads=1
+op
+save v(fb) v(fbin) i(vpf) v(gdrive) v(gpass) i(vpg)
+
+alter @vpf[acmag] = 1
+ac dec 20 1k 1g
+let tv_fb = -v(fb)/v(fbin)
+alter @vpf[acmag] = 0
+alter @ipf[acmag] = 1
+ac dec 20 1k 1g
+let ti_fb = (1 + i(vpf))/(-i(vpf))
+alter @ipf[acmag] = 0
+let t_fb = (ac1.tv_fb*ti_fb - 1)/(ac1.tv_fb + ti_fb + 2)
+let mag_fb = mag(t_fb)
+let phase_fb = 180 + cph(t_fb)*180/pi
+meas ac ugf_fb when mag_fb=1 fall=1
+meas ac pm_fb find phase_fb when mag_fb=1 fall=1
+echo "pm_deg = $&pm_fb"
+
+alter @vpg[acmag] = 1
+ac dec 20 1k 1g
+let tv_g = -v(gdrive)/v(gpass)
+alter @vpg[acmag] = 0
+alter @ipg[acmag] = 1
+ac dec 20 1k 1g
+let ti_g = (1 + i(vpg))/(-i(vpg))
+let t_g = (ac3.tv_g*ti_g - 1)/(ac3.tv_g + ti_g + 2)
+let mag_g = mag(t_g)
+let phase_g = 180 + cph(t_g)*180/pi
+meas ac ugf_g when mag_g=1 fall=1
+meas ac pm_g find phase_g when mag_g=1 fall=1
+echo "pm_deg = $&pm_g"
+
+.endc
+.end

@@ -1,0 +1,42 @@
+nelvo load step 0.5 to 10 mA with 1 us edges
+.include cells/nelvo_core.spice
+.include cells/nelvo.spice
+
+VS vsup 0 {vdd}
+RS vsup vin 0.1
+VR vrefs 0 0.6
+RR vrefs vref 20k
+VT4 t4s 0 {vdd}
+RT4 t4s t4 1k
+RT3 t3 0 1k
+RT2 t2 0 1k
+RT1 t1 0 1k
+RT0 t0 0 1k
+xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
+CL vout 0 1n
+IL vout 0 pwl(0 0.5m 5u 0.5m 6u 10m 16u 10m 17u 0.5m 27u 0.5m)
+
+* rising edge ends at 6 us and falling edge at 17 us, each judged from 2 us later
+.control
+set num_threads=1
+save v(vout)
+tran 2n 27u
+meas tran before find v(vout) at=4.9u
+meas tran lowest min v(vout) from=5u to=16u
+meas tran high_final find v(vout) at=16u
+meas tran highest max v(vout) from=16u to=27u
+meas tran light_final find v(vout) at=27u
+let rise_error = abs(v(vout) - high_final)
+let fall_error = abs(v(vout) - light_final)
+meas tran rise_settle max rise_error from=8u to=16u
+meas tran fall_settle max fall_error from=19u to=27u
+let undershoot_mv = (before - lowest)*1e3
+let overshoot_mv = (highest - light_final)*1e3
+let rise_mv = rise_settle*1e3
+let fall_mv = fall_settle*1e3
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "settle_mv = $&rise_mv"
+echo "settle_mv = $&fall_mv"
+.endc
+.end

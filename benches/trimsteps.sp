@@ -1,0 +1,76 @@
+nelvo trim steps and span at both ends of the reference spread
+.include cells/nelvo_core.spice
+.include cells/nelvo.spice
+
+VS vsup 0 {vdd}
+RS vsup vin 0.1
+VR vrefs 0 0.582
+RR vrefs vref 20k
+VT4 t4s 0 0
+VT3 t3s 0 0
+VT2 t2s 0 0
+VT1 t1s 0 0
+VT0 t0s 0 0
+RT4 t4s t4 1k
+RT3 t3s t3 1k
+RT2 t2s t2 1k
+RT1 t1s t1 1k
+RT0 t0s t0 1k
+xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
+CL vout 0 1n
+IL vout 0 0.5m
+
+.control
+set num_threads=1
+save v(vout) v(vsup)
+op
+let high = v(vsup)
+destroy
+let reference = vector(2)
+let reference[0] = 0.582
+let reference[1] = 0.618
+let output = vector(32)
+let side = 0
+while side < 2
+  let vr = reference[side]
+  alter VR dc = $&vr
+  let code = 0
+  while code < 32
+    let rest = code
+    let bit4 = floor(rest/16)
+    let rest = rest - 16*bit4
+    let bit3 = floor(rest/8)
+    let rest = rest - 8*bit3
+    let bit2 = floor(rest/4)
+    let rest = rest - 4*bit2
+    let bit1 = floor(rest/2)
+    let bit0 = rest - 2*bit1
+    let level = bit4*high
+    alter VT4 dc = $&level
+    let level = bit3*high
+    alter VT3 dc = $&level
+    let level = bit2*high
+    alter VT2 dc = $&level
+    let level = bit1*high
+    alter VT1 dc = $&level
+    let level = bit0*high
+    alter VT0 dc = $&level
+    op
+    let output[code] = v(vout)
+    destroy
+    let code = code + 1
+  end
+  let code = 1
+  while code < 32
+    let step_mv = (output[code] - output[code - 1])*1e3
+    echo "step_mv = $&step_mv"
+    let code = code + 1
+  end
+  let span_mv = (output[31] - output[16])*1e3
+  echo "span_mv = $&span_mv"
+  let span_mv = (output[16] - output[0])*1e3
+  echo "span_mv = $&span_mv"
+  let side = side + 1
+end
+.endc
+.end

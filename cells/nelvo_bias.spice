@@ -1,0 +1,60 @@
+.subckt nelvo_bias VIN VSS PBIAS PCAS NBIAS NCAS
+
+* core, diode side
+* unit source, gm/id 10 at 2 uA (13 at ss, 8 at ff)
+XPL LEFT PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* unit cascode, gm/id 12 at 2 uA
+XPLC NGATE PCAS LEFT VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/id 17.5 at 2 uA, near weak inversion so the core current is ptat
+XN1 NGATE NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* core, resistor side
+* unit source and cascode whose drain sets PBIAS
+XPR RIGHT PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XPRC PBIAS PCAS RIGHT VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 144 kohm drops 0.24 to 0.36 V, which leaves 0.2 to 0.32 V across every unit source
+XRC PBIAS PCAS VSS sky130_fd_pr__res_high_po w=0.69 l=304
+* wide cascode so the k = 4 side keeps 0.18 V at ss and the current ignores VIN
+XNC PCAS NCAS SINK2 VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* k = 4 copies of xn1, gm/id 22 at 0.5 uA each
+XN2A SINK2 NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2B SINK2 NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2C SINK2 NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2D SINK2 NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 27 kohm over the 55 mV delta-vgs gives iu = 2 uA at tt
+XRD DEGEN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=117
+
+* nbias leg
+XPB LEG PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XPBC NCAS PCAS LEG VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 154 kohm lifts NCAS 0.25 to 0.39 V above NBIAS, so every unit sink keeps 0.15 to 0.26 V
+XRN NCAS NBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=326
+* unit cascode, gm/id 13 at 2 uA
+XNBC NBIAS NCAS LEGSINK VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit sink, gm/id 17 at 2 uA
+XNB LEGSINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up
+* both the diode gate and the cascode gate of the k = 4 side must be lifted
+* long injectors, about 3 uA peak in a 10 us ramp and 12 uA in 1 us
+XSG NGATE START VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSC NCAS START VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* quarter-unit sense pulls START to VIN once the core runs, then carries only leakage
+XSS START PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keeper held off, its leakage holds START low at zero current
+XSK START VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.2 pF keeps START low while VIN ramps
+XCS START VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* decoupling, 1 pF each against kickback from the consumers' drains
+XCP PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCN NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* wire loads
+CWP PBIAS VSS 20f
+CWC PCAS VSS 20f
+CWN NBIAS VSS 20f
+CWK NCAS VSS 20f
+CWG NGATE VSS 5f
+CWS START VSS 2f
+.ends

@@ -1,0 +1,5 @@
+.subckt nelvo_core VIN VSS VREF FB VOUT G IADP PBIAS PCAS NBIAS NCAS
+XEA VIN VSS VREF FB A VOUT IADP PBIAS PCAS NBIAS NCAS nelvo_ea
+XBUF VIN A G SNS PBIAS nelvo_buf
+XSRE VSS G SNS NBIAS nelvo_sre
+.ends

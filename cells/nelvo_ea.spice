@@ -1,0 +1,51 @@
+.subckt nelvo_ea VIN VSS VREF FB A VOUT IADP PBIAS PCAS NBIAS NCAS
+
+* tail, two unit sources
+XT1 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XT2 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+
+* input pair in its own well, halves for a common centroid
+* weak inversion, gm/id near 18 at 2 uA a side
+XI1A F1 FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XI1B F1 FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XI2A F2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XI2B F2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* folding sinks, three units each
+XS1A F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS1B F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS1C F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS2A F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS2B F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS2C F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* folding cascodes, two units at the 4 uA branch current
+XC1 X1 NCAS F1 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XC2 A NCAS F2 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+
+* cascode mirror load
+XL1 P1 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XL2 P2 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XK1 X1 PCAS P1 VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XK2 A PCAS P2 VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+
+* adaptive bias, replica current into the tail and half into each sink
+* L 1 keeps the mirrors out of triode at 20 uA with the sinks at 0.2 V
+XAD IADP IADP VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XAS1 F1 IADP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+XAS2 F2 IADP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+XAN PD IADP VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XAP PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XAT TAIL PD VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+
+* miller capacitor, top plate on A
+* 5 pF puts the unity-gain frequency near 0.5 MHz at 0.5 mA
+XCC1 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC2 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC3 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC4 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* wire loads
+CWA A VSS 20f
+CWT TAIL VSS 10f
+.ends

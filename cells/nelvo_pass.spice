@@ -1,0 +1,32 @@
+.subckt nelvo_pass VIN VSS G VOUT IADP
+
+* pass array, 20 x 80 um at L 0.35
+* 8 uA/um at vsg 0.85 and vsd 0.25 (ss, -20 C) gives 10 mA with margin
+XP1 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP2 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP3 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP4 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP5 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP6 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP7 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP8 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP9 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP10 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP11 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP12 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP13 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP14 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP15 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP16 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP17 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP18 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP19 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+XP20 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+
+* replica, 1:500 of the array, drain current feeds the amplifier tail
+XREP IADP G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=3.2 L=0.35 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+
+* wire loads
+CWG G VSS 60f
+CWO VOUT VSS 150f
+.ends

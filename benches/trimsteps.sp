@@ -24,8 +24,10 @@ IL vout 0 0.5m
 set num_threads=1
 save v(vout) v(vsup)
 op
-let high = v(vsup)
-destroy
+let level = v(vsup)
+setplot const
+let high = op1.level
+destroy op1
 let reference = vector(2)
 let reference[0] = 0.582
 let reference[1] = 0.618

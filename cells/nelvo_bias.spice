@@ -36,7 +36,7 @@ XNB LEGSINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 
 * start-up
 * both the diode gate and the cascode gate of the k = 4 side must be lifted
-* long injectors, about 3 uA peak in a 10 us ramp and 12 uA in 1 us
+* long injectors, at most 5 uA in a 10 us ramp and 14 uA in a 1 us ramp
 XSG NGATE START VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSC NCAS START VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * quarter-unit sense pulls START to VIN once the core runs, then carries only leakage
@@ -46,9 +46,12 @@ XSK START VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.
 * 0.2 pF keeps START low while VIN ramps
 XCS START VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* decoupling, 1 pF each against kickback from the consumers' drains
-XCP PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCN NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* decoupling, 1 pF each against kickback from the consumers' drains and supply ripple
+* the pmos gates are tied to VIN so that they follow it
+XCPB PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCPC PCAS VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCNC NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire loads
 CWP PBIAS VSS 20f

@@ -2,7 +2,7 @@
 
 * follower in its own well tied to G, so no body effect
 * gm/id near 16 at 4 to 10 uA
-XF SNS A G G sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+XF SNS A G G sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * pull-up, ten unit sources
 XU1 G PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2

@@ -12,22 +12,22 @@ XI2A F2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 
 XI2B F2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * folding sinks, three units each
-XS1A F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XS1B F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XS1C F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XS2A F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XS2B F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XS2C F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS1A F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1B F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1C F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2A F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2B F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2C F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * folding cascodes, two units at the 4 uA branch current
-XC1 X1 NCAS F1 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XC2 A NCAS F2 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XC1 X1 NCAS F1 VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XC2 A NCAS F2 VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * cascode mirror load
-XL1 P1 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XL2 P2 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XK1 X1 PCAS P1 VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XK2 A PCAS P2 VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XL1 P1 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=4.64 as=5.8 pd=33.2 ps=41.5
+XL2 P2 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=4.64 as=5.8 pd=33.2 ps=41.5
+XK1 X1 PCAS P1 VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XK2 A PCAS P2 VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * adaptive bias, replica current into the tail and half into each sink
 * L 1 keeps the mirrors out of triode at 20 uA with the sinks at 0.2 V

@@ -2,6 +2,8 @@
 """gm/ID tables of the sky130 core devices, swept with ngspice into build/gmid/.
 
 Voltages, currents and thresholds are stored as magnitudes, so PMOS rows read like NMOS rows.
+The kit bins its models by finger width, and a device drawn with narrower fingers than the
+table's 10 um can carry tens of percent more current per um, so sweep that width with --width.
 """
 
 import argparse
@@ -80,37 +82,43 @@ def probe(index, cell, quantity):
     return f"@m.xm{index}.msky130_fd_pr__{cell}[{quantity}]"
 
 
-def write_deck(device, corner):
+def stem(device, corner, width):
+    suffix = "" if width == WIDTH else f"_w{width:g}"
+    return f"{device}_{corner}{suffix}"
+
+
+def write_deck(device, corner, width):
     polarity, lengths = DEVICES[device]
     sign = 1 if polarity == "n" else -1
-    junction = 0.29 * WIDTH
-    perimeter = 2 * (WIDTH + 0.29)
-    lines = [f"gm/ID sweep of {device} at {corner}"]
+    junction = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    name = stem(device, corner, width)
+    lines = [f"gm/ID sweep of {device} at {corner}, W = {width:g} um"]
     lines += model_header(corner)
     lines += ["vg g 0 0", f"vd d 0 {sign * VDS}"]
 
     # one instance a length, all on the same gate and drain
     for index, length in enumerate(lengths):
         lines.append(
-            f"xm{index} d g 0 0 sky130_fd_pr__{device} w={WIDTH} l={length} "
+            f"xm{index} d g 0 0 sky130_fd_pr__{device} w={width:g} l={length} "
             f"ad={junction:.3f} as={junction:.3f} pd={perimeter:.3f} ps={perimeter:.3f}"
         )
 
     saves = [probe(i, device, q) for i in range(len(lengths)) for q in QUANTITIES]
-    names = [f"{q}{i}" for i in range(len(lengths)) for q in QUANTITIES]
+    aliases = [f"{q}{i}" for i in range(len(lengths)) for q in QUANTITIES]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines.append("save v(g) " + " ".join(saves))
     lines.append(f"dc vg 0 {sign * VGS_MAX} {sign * VGS_STEP}")
-    lines += [f"let {name} = {vector}" for name, vector in zip(names, saves)]
-    lines.append(f"wrdata {device}_{corner}.dat " + " ".join(names))
+    lines += [f"let {alias} = {vector}" for alias, vector in zip(aliases, saves)]
+    lines.append(f"wrdata {name}.dat " + " ".join(aliases))
     lines += [".endc", ".end", ""]
-    path = OUT / f"{device}_{corner}.sp"
+    path = OUT / f"{name}.sp"
     path.write_text("\n".join(lines))
-    return path, names
+    return path, aliases
 
 
-def read_sweep(device, corner, names):
-    path = OUT / f"{device}_{corner}.dat"
+def read_sweep(name, names):
+    path = OUT / f"{name}.dat"
     with path.open() as handle:
         header = handle.readline().split()
         data = np.loadtxt(handle, ndmin=2)
@@ -121,7 +129,7 @@ def read_sweep(device, corner, names):
     return data
 
 
-def tabulate(device, data):
+def tabulate(device, data, width):
     _, lengths = DEVICES[device]
     vgs = np.abs(data[:, 0])
     rows = []
@@ -133,10 +141,10 @@ def tabulate(device, data):
             table = np.column_stack([
                 np.full_like(vgs, length),
                 vgs,
-                current / WIDTH,
+                current / width,
                 gm / current,
                 gm / gds,
-                cgg / WIDTH,
+                cgg / width,
                 gm / (2 * math.pi * cgg),
                 vth,
                 vdsat,
@@ -154,10 +162,11 @@ def check_gm(device, length, vgs, current, gm, vth):
         raise RuntimeError(f"{device} L={length}: gm {gm[index]:.4g} against dI/dV {slope:.4g}")
 
 
-def sweep_one(device, corner):
-    deck, names = write_deck(device, corner)
-    log = OUT / f"{device}_{corner}.log"
-    data_file = OUT / f"{device}_{corner}.dat"
+def sweep_one(device, corner, width):
+    deck, names = write_deck(device, corner, width)
+    name = stem(device, corner, width)
+    log = OUT / f"{name}.log"
+    data_file = OUT / f"{name}.dat"
     data_file.unlink(missing_ok=True)
     with log.open("w") as handle:
         result = subprocess.run(
@@ -166,19 +175,19 @@ def sweep_one(device, corner):
         )
     if result.returncode != 0 or not data_file.is_file():
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    table = tabulate(device, read_sweep(device, corner, names))
-    csv = OUT / f"{device}_{corner}.csv"
+    table = tabulate(device, read_sweep(name, names), width)
+    csv = OUT / f"{name}.csv"
     np.savetxt(csv, table, delimiter=",", header=",".join(COLUMNS), comments="", fmt="%.6g")
     return csv
 
 
-def sweep_all():
+def sweep_all(width):
     OUT.mkdir(parents=True, exist_ok=True)
-    jobs = [(device, corner) for device in DEVICES for corner in CORNERS]
+    jobs = [(device, corner, width) for device in DEVICES for corner in CORNERS]
     failures = 0
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {pool.submit(sweep_one, *job): job for job in jobs}
-        for future, (device, corner) in futures.items():
+        for future, (device, corner, _) in futures.items():
             try:
                 print(f"wrote {future.result().relative_to(ROOT)}")
             except Exception as error:
@@ -187,12 +196,12 @@ def sweep_all():
     return 1 if failures else 0
 
 
-def load_table(device, corner, length):
+def load_table(device, corner, length, width):
     device = device.removeprefix("sky130_fd_pr__")
     corner = ALIASES.get(corner, corner)
     if device not in DEVICES or corner not in CORNERS:
         raise SystemExit(f"error: unknown device or corner: {device} {corner}")
-    path = OUT / f"{device}_{corner}.csv"
+    path = OUT / f"{stem(device, corner, width)}.csv"
     if not path.is_file():
         raise SystemExit(f"error: {path.relative_to(ROOT)} missing, run the sweep first")
     table = np.genfromtxt(path, delimiter=",", names=True)
@@ -223,7 +232,7 @@ def point_at_vgs(rows, vgs):
 
 
 def lookup(arguments):
-    rows = load_table(arguments.device, arguments.corner, arguments.length)
+    rows = load_table(arguments.device, arguments.corner, arguments.length, arguments.width)
     vgs = arguments.vgs if arguments.gmid is None else vgs_at_gmid(rows, arguments.gmid)
     point = point_at_vgs(rows, vgs)
     print(f"vgs_v = {point['vgs_v']:.4f}")
@@ -239,6 +248,7 @@ def lookup(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="gm/ID tables of the sky130 core devices")
+    parser.add_argument("--width", type=float, default=WIDTH, help="finger width in um (default 10)")
     commands = parser.add_subparsers(dest="command")
     query = commands.add_parser("lookup", help="interpolate one operating point")
     query.add_argument("device", help="e.g. pfet_01v8_lvt")
@@ -247,10 +257,11 @@ def main():
     target = query.add_mutually_exclusive_group(required=True)
     target.add_argument("--gmid", type=float, help="gm/ID in 1/V")
     target.add_argument("--vgs", type=float, help="|VGS| in V")
+    query.add_argument("--width", type=float, default=argparse.SUPPRESS, help="finger width in um")
     arguments = parser.parse_args()
     if arguments.command == "lookup":
         return lookup(arguments)
-    return sweep_all()
+    return sweep_all(arguments.width)
 
 
 if __name__ == "__main__":

@@ -23,8 +23,8 @@ XP18 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 
 XP19 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 XP20 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 
-* replica, 1:500 of the array, drain current feeds the amplifier tail
-XREP IADP G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=3.2 L=0.35 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* replica, 1:800 of the array, drain current feeds the amplifier tail
+XREP IADP G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
 CWG G VSS 60f

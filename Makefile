@@ -1,0 +1,43 @@
+PYTHON_BASE ?= /usr/bin/python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/nelvo.toml
+BENCHES := dc iq step loop psr trimsteps startup trim
+CORNER ?= tt
+
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all test pytest signoff gmid ladder venv clean
+
+all: $(VENV)/ready
+	@mkdir -p build/sim
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim/$$bench.log 2>&1 & \
+	done; wait
+	@for bench in $(BENCHES); do grep -E "^(row|$$bench )" build/sim/$$bench.log || { echo "$$bench: no result, see build/sim/$$bench.log"; exit 1; }; done
+
+test: pytest signoff
+
+pytest: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/ready
+	signoff run $(CONFIG)
+
+gmid: $(VENV)/ready
+	$(PYTHON) scripts/gmid.py
+
+ladder: $(VENV)/ready
+	$(PYTHON) scripts/gen_ladder.py
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build $(VENV)

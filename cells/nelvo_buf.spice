@@ -1,7 +1,8 @@
 .subckt nelvo_buf VIN A G SNS PBIAS
 
 * follower in its own well tied to G, so no body effect
-* gm/id near 16 at 4 to 10 uA
+* 11 to 17 uA at gm/id 10 to 13; half the width of a weak-inversion choice raises its
+* source-gate drop, so that at ff and 85 C the pass gate reaches VIN - 0.1 V with A in range
 XF SNS A G G sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * pull-up, ten unit sources
@@ -15,8 +16,4 @@ XU7 G PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=
 XU8 G PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XU9 G PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XU10 G PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-
-* adaptive pull-up, a pass replica diode of 1:320
-* adds 30 uA at 10 mA, where the unit current falls at ss and -20 C
-XR G G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 .ends

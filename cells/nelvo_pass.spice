@@ -1,7 +1,7 @@
 .subckt nelvo_pass VIN VSS G VOUT IADP
 
 * pass array, 20 x 80 um at L 0.35
-* 8 uA/um at vsg 0.85 and vsd 0.25 (ss, -20 C) gives 10 mA with margin
+* 6.3 uA/um at vsd 0.25 with the gate at 0.85 V (ss, -20 C, 1.65 V), at the edge of triode
 XP1 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 XP2 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 XP3 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
@@ -23,7 +23,7 @@ XP18 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 
 XP19 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 XP20 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 
-* replica, 1:800 of the array, drain current feeds the amplifier tail
+* replica, 1:800 of the array, 0.6 uA at 0.5 mA and 20 uA at 10 mA into the amplifier tail
 XREP IADP G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

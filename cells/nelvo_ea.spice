@@ -20,12 +20,12 @@ XS2B F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 XS2C F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * folding cascodes, four units at the two-unit branch current
-* half the unit density lowers the sinks' drains and lets A fall to 0.24 V (ss, 10 mA)
+* half the unit density lowers the sinks' drains and lets A fall to 0.2 V (ss, 10 mA)
 XC1 X1 NCAS F1 VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XC2 A NCAS F2 VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * cascode mirror load, gm/id 13 to 16
-* twice the unit width, so A can rise to VIN - 0.28 V where ff and 85 C need it
+* twice the unit width, so A can rise to VIN - 0.31 V where ff and 85 C need it
 XL1 P1 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=4.64 as=5.8 pd=33.2 ps=41.5
 XL2 P2 X1 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=4.64 as=5.8 pd=33.2 ps=41.5
 XK1 X1 PCAS P1 VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
@@ -41,11 +41,11 @@ XAP PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=3
 XAT TAIL PD VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 
 * miller capacitor, top plate on A
-* 5 pF puts the unity-gain frequency near 0.5 MHz at 0.5 mA, under the output pole
-XCC1 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCC2 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCC3 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCC4 A VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 6 pF puts the unity-gain frequency near 0.45 MHz at 0.5 mA, under the output pole
+XCC1 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCC2 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCC3 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCC4 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * wire loads
 CWA A VSS 20f

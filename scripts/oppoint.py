@@ -21,8 +21,11 @@ BLOCKS = {
 }
 CELLS = ("nelvo_bias", "nelvo_ea", "nelvo_buf", "nelvo_sre", "nelvo_pass", "nelvo_ladder", "nelvo_core", "nelvo")
 QUANTITIES = ("id", "gm", "vds", "vdsat")
+NODES = ("vout", "xdut.g", "xdut.xcore.a", "xdut.xcore.sns", "xdut.xcore.xea.f1", "xdut.xcore.xea.f2",
+         "xdut.xcore.xea.tail", "xdut.fb")
 _DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\w*fet\w*)")
 _VALUE = re.compile(r"^@m\.xdut\.(\S+)\s*=\s*(\S+)\s*$")
+_NODE = re.compile(r"^v\((\S+)\)\s*=\s*(\S+)\s*$")
 
 
 class OperatingPointError(Exception):
@@ -60,11 +63,21 @@ def deck(corner, load, supply, listed):
         "set num_threads=1",
         "op",
         *(f"print @m.xdut.{name}.m{model}[{quantity}]" for name, model in listed for quantity in QUANTITIES),
-        "print v(vout)",
+        *(f"print v({node})" for node in NODES),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def number(line, word):
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise OperatingPointError(f"unreadable value in {line!r}")
+    return value
 
 
 def parse(text, listed):
@@ -72,13 +85,7 @@ def parse(text, listed):
     for line in text.splitlines():
         match = _VALUE.match(line.strip())
         if match:
-            try:
-                number = float(match.group(2))
-            except ValueError:
-                number = math.nan
-            if not math.isfinite(number):
-                raise OperatingPointError(f"unreadable value in {line.strip()!r}")
-            values[match.group(1)] = number
+            values[match.group(1)] = number(line.strip(), match.group(2))
     rows = []
     for name, model in listed:
         try:
@@ -88,6 +95,18 @@ def parse(text, listed):
         current = abs(current)
         rows.append((name, current, gm / current if current else 0.0, abs(vds), abs(vdsat)))
     return rows
+
+
+def nodes(text):
+    found = {}
+    for line in text.splitlines():
+        match = _NODE.match(line.strip())
+        if match:
+            found[match.group(1)] = number(line.strip(), match.group(2))
+    missing = [node for node in NODES if node not in found]
+    if missing:
+        raise OperatingPointError(f"no value for {', '.join(missing)}")
+    return {node: found[node] for node in NODES}
 
 
 def main():
@@ -109,8 +128,11 @@ def main():
         sys.exit(f"ngspice failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     try:
         rows = parse(run.stdout, listed)
+        voltages = nodes(run.stdout)
     except OperatingPointError as error:
         sys.exit(str(error))
+    for node, volts in voltages.items():
+        print(f"{node:24s} {volts:9.4f} V")
     print(f"{'device':24s} {'id uA':>9s} {'gm/id':>6s} {'vds':>6s} {'vdsat':>6s} {'margin':>7s}")
     for name, current, gm_id, vds, vdsat in rows:
         flag = "  triode" if vds < vdsat else ""

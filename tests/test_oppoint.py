@@ -42,6 +42,15 @@ def test_nan_value():
         oppoint.parse(text([("1e-05", "nan", "0.5", "0.1"), ("2e-06", "5e-05", "0.05", "0.08")]), LISTED)
 
 
+def test_nodes_need_every_node():
+    text = "\n".join(f"v({node}) = 1.0" for node in oppoint.NODES)
+    assert oppoint.nodes(text)["xdut.g"] == 1.0
+    with pytest.raises(oppoint.OperatingPointError):
+        oppoint.nodes(text.replace("v(xdut.g) = 1.0", ""))
+    with pytest.raises(oppoint.OperatingPointError):
+        oppoint.nodes(text.replace("v(xdut.g) = 1.0", "v(xdut.g) = garbage"))
+
+
 def test_devices_cover_the_core():
     names = {name for name, _ in oppoint.devices()}
     assert {"xcore.xea.xi1a", "xcore.xbuf.xf", "xcore.xsre.xm1", "xpass.xp1", "xpass.xrep"} <= names

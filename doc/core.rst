@@ -1,0 +1,109 @@
+Regulator core and pass device
+==============================
+
+The core (``nelvo_core``) holds the error amplifier ``nelvo_ea``, the source-follower buffer
+``nelvo_buf`` and the slew-rate enhancer ``nelvo_sre``. It drives the gate G of the pass array
+``nelvo_pass``, whose replica returns a load-dependent current IADP to the amplifier. The bias
+``nelvo_bias`` and the ladder ``nelvo_ladder`` are described in their own notes.
+
+VREF drives the input device on the output side of the folded cascode and FB the one on the mirror
+side. A fall of VOUT pulls the amplifier output A down, the follower pulls G down one source-gate
+drop above A, and the pass current rises. The Miller capacitor Cc (5 pF) connects VOUT to A.
+
+Every size and the reason for it is written beside the device in ``cells/``. The operating points
+quoted below come from ``scripts/oppoint.py CORNER LOAD`` (an ngspice operating point of the whole
+regulator at code 16, schematic), which also lists the saturation margin of every device.
+
+Error amplifier
+---------------
+
+The input pair is pfet_01v8_lvt, 20 um by 1 um a side, in its own n-well tied to the tail, drawn as
+two halves a side for a common-centroid layout. Two unit sources (PBIAS) give a fixed tail of
+2 Iu. The replica current IADP enters an NMOS diode, is mirrored into a PMOS diode, and is added to
+the tail. Half of IADP is also added to each folding sink, so the folded branches keep two units of
+current at every load while the pair's transconductance follows the load current.
+
+========================= ============= ============= =============
+Quantity (scripts/oppoint) tt            ss_cold       ff_hot
+========================= ============= ============= =============
+A at 0.5 mA               1.088 V       0.535 V       1.675 V
+A at 10 mA                0.766 V       0.237 V       1.299 V
+input pair, each half,    1.66 uA, 14.5 1.32 uA, 16.8 2.13 uA, 12.4
+0.5 mA (current, gm/ID)
+input pair, each half,    6.08 uA, 10.6 5.56 uA, 12.6 6.87 uA, 9.0
+10 mA (current, gm/ID)
+folding nodes at 10 mA    0.25 V        0.17 V        0.33 V
+========================= ============= ============= =============
+
+The output A must reach 0.24 V at ss_cold and 10 mA, and 1.675 V (VIN - 0.275 V) at ff_hot and
+0.5 mA. Both ends are at the edge of the stage. At ss_cold and 10 mA the output NMOS cascode runs
+25 mV into triode, and at ff_hot and 0.5 mA both PMOS cascodes do. The loop gain falls there, and the
+output sits 2.1 mV low and 7.4 mV high of its typical value at those two points (dc bench). The
+folding cascodes are four units wide at two units of current, which lowers the folding nodes, and
+the mirror load is twice the unit width, which raises the top of A.
+
+Buffer and slew-rate enhancer
+-----------------------------
+
+The follower (pfet_01v8_lvt, 10 um by 0.35 um) sits in its own n-well tied to G. Ten unit sources
+pull G up. The follower's drain current flows into SNS, where the enhancer's diode (nfet_01v8_lvt)
+and four equal copies sink from G. The small-signal current of the follower is therefore
+multiplied by five at G, which sets the pole at G, and a fast fall of A pulls G down with five
+times the follower's current.
+
+Six unit sinks (NBIAS) take the first 6 Iu of the follower's current before the diode sees any.
+At ff, 85 C and 0.5 mA the pass must be almost off, with G above VIN - 0.1 V, while A can rise only
+to VIN - 0.28 V. The follower then still conducts 17 uA, and without the shunt the mirror would sink
+four times that from G and hold the pass on (the output rises to 1.464 V, see the planted fault
+below). With the shunt the diode carries only what the follower conducts beyond 6 Iu. The shunt is
+a current source, so the small-signal gain of the mirror is unchanged, and in normal operation the
+diode carries 1.1 to 1.9 uA.
+
+The pole at SNS lies lower than the plan's 75 MHz because the diode carries little current. Its
+effect is measured directly by the loop bench with the probe at G (phase margin in the results
+table of the README).
+
+Enhancer comparison
+~~~~~~~~~~~~~~~~~~~
+
+The step bench was run once on the design and once on a copy with
+``doc/experiments/no_enhancer.patch`` applied, which removes the four mirror copies, with
+``signoff sim signoff/nelvo.toml step --corner CORNER`` in each tree (schematic).
+
+======== ===================== ======================== =====================
+Corner   undershoot, enhancer  undershoot, no enhancer  settling, both edges
+======== ===================== ======================== =====================
+tt       87.5 mV               92.0 mV                  under 0.3 mV
+ss_cold  79.8 mV               83.0 mV                  under 0.5 mV
+ff_hot   108.2 mV              139.8 mV                 1.1 mV and 1.9 mV
+======== ===================== ======================== =====================
+
+The enhancer matters most at ff_hot, where the step starts from the light-load state with G near
+VIN and the follower must pull the gate down by 0.34 V.
+
+Pass device and adaptive bias
+-----------------------------
+
+The pass array is twenty pfet_01v8_lvt devices of 80 um by 0.35 um (16 fingers each), 1600 um in
+all, bulk at VIN. At ss_cold, 1.65 V and 10 mA it runs with 0.248 V across it and its gate at
+0.845 V, at the edge of triode (margin 8 mV). A replica of 2 um, 1:800 of the array, shares gate and
+source and delivers IADP: 1.8 to 2.1 uA at 0.5 mA and 18 to 20 uA at 10 mA.
+
+The adaptive tail makes the unity-gain frequency follow the output pole. At 0.5 mA the loop crosses
+near 0.5 MHz, below the output pole gm(pass)/1 nF, and at 10 mA near 1.1 to 1.5 MHz, which holds the
+supply rejection at 10 kHz near 50 dB.
+
+Wire loads
+----------
+
+Until the core is drawn, estimated wire capacitances are placed as plain capacitors on the long nets:
+20 fF on A, 10 fF on the tail, 5 fF on SNS, 60 fF on G and 150 fF on VOUT.
+
+Kit behaviour
+-------------
+
+The kit bins its MOS models by finger width only when ngspice runs with ``ngbehavior=hsa``, and
+without it a device such as nfet_01v8 W=4 L=1 nf=4 falls into a bin whose parameters fail BSIM4's
+checks. The sign-off runs set the mode, and ``scripts/oppoint.py`` writes it into its own
+``.spiceinit``. Every consumer of a bias output uses the unit device's finger width, because the
+same gate voltage gives a different current per micron in another bin.

@@ -1,0 +1,65 @@
+Design failures
+===============
+
+Each failure met while the first circuit was brought up, with its cause and the fix now in the
+design. All runs are schematic.
+
+Pass held on at ff, 85 C and 0.5 mA
+-----------------------------------
+
+The output rose to 1.458 V at ff_hot and 0.5 mA, out of the regulation band. The pass array must be
+nearly off there, with its gate above VIN - 0.1 V, but the amplifier output A stops near
+VIN - 0.2 V and the follower, whose threshold is only 0.12 V at that corner, still conducted a few
+microamperes with its gate at its source. The enhancer mirror multiplied that current by four into
+G, and the pull-up, in triode with 0.1 V across it, could not hold G high. The fix has three parts:
+a shunt of six unit sinks at SNS takes the follower's first 6 Iu so that the mirror stays off at
+light load, the follower was narrowed from 20 to 10 um so that its source-gate drop is larger at the
+same current, and the amplifier's mirror load was doubled in width so that A rises further. The
+output at that corner is now 1.4074 V (dc bench). The planted fault ``enhancer_shunt_missing``
+removes the shunt again and must fail the regulation row.
+
+Amplifier transconductance lost in triode sinks
+-----------------------------------------------
+
+The loop at 10 mA crossed at 0.4 MHz instead of the expected 2 MHz, and the loop gain at 10 kHz was
+only 32 dB. The folding sinks were drawn as W=1 L=2 devices at 2 uA, in strong inversion with a
+saturation voltage near 0.25 V, and they sat at 0.14 V in triode. Their low output resistance took
+most of the input pair's signal current. The NMOS unit device became W=4 L=2 (gm/ID 17 to 21), and
+the adaptive-bias mirrors were widened to keep them in weak inversion. The crossing at 10 mA is now
+1.1 to 1.5 MHz.
+
+Consumers at a different finger width from the bias units
+---------------------------------------------------------
+
+The first cells used nf=2 devices where the bias unit was drawn with one finger (and the reverse).
+The kit selects its model by finger width under ``ngbehavior=hsa``, so the same gate voltage gave
+20 % (tt) to 75 % (ss) more current per micron in the narrower fingers, and the cascode voltages no
+longer fitted. Every consumer of PBIAS, PCAS, NBIAS and NCAS now repeats the unit device's finger
+width. Without ``hsa`` one such bin fails BSIM4's parameter check outright, so every run must set it.
+
+Load regulation spread by mismatch of the adaptive mirrors
+-----------------------------------------------------------
+
+In the first accuracy run one mismatch sample moved 11 mV between 0.5 and 10 mA, against 0.2 mV
+nominal. The two mirror halves that add IADP/2 to the folding sinks differed by 4 %, and with IADP
+near 26 uA at 10 mA that is 0.5 uA of imbalance, an input offset that grows with the load and that
+the trim at 5 mA cannot remove. The replica ratio was cut from 1:500 to 1:800, which halves the
+imbalance. The worst sample at ff_hot moved from 1.4192 V to 1.4156 V (trim bench, 30 samples).
+
+Replica pull-up lowered the amplifier output at ss_cold
+-------------------------------------------------------
+
+A pass replica wired as a diode from VIN to G was added to raise the buffer current at 10 mA. It
+raised the follower's current at ss_cold and 10 mA to 20 uA, its source-gate drop to 0.67 V, and
+pushed A down to 0.18 V, where the output cascode was deep in triode and the output fell to
+1.3942 V. The phase margin at G without it is far above the limit, so it was removed and A is now
+0.237 V there.
+
+Bench faults
+------------
+
+Two benches failed on ngspice plot scoping before they gave a figure. A vector made by ``let`` after
+one operating point is lost when the next analysis makes a new plot, so the dc bench prints each
+value right after its ``op``, and the trim-steps bench keeps its supply level and results in the
+``const`` plot. The loop bench first read the voltage-injection result from the wrong ``ac`` plot.
+Both failures stopped the run with an ngspice error rather than giving a wrong figure.

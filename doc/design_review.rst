@@ -25,7 +25,7 @@ finding with the test or run that now covers it. Figures are schematic, from
      - Plain Miller compensation, Cc from VOUT to A. The pole at G is set against the Miller
        loop's crossing.
      - loop bench, probe at FB and at G, at 0.5 and 10 mA, every corner; step bench settling
-     - phase margin at G 59.7 deg or more; settling 1.9 mV or less
+     - phase margin at G 58.5 deg or more; settling 1.37 mV or less
    * - R2
      - No fixed unity-gain frequency meets both supply rejection at ss_cold (10 mA) and phase
        margin at ff_hot (0.5 mA).
@@ -33,15 +33,15 @@ finding with the test or run that now covers it. Figures are schematic, from
      - Adaptive bias: a 1:800 pass replica adds its current to the tail and half of it to each
        folding sink.
      - psr and phase_margin rows at every corner
-     - psr 49.9 dB or more; phase margin at FB 59.1 deg or more
+     - psr 47.5 dB or more; phase margin at FB 58.3 deg or more
    * - R3
      - With the follower's well at VIN, body effect adds about 0.19 V at ss_cold and 10 mA, and
        the pass loses its gate drive.
      - serious
      - The follower sits in its own n-well tied to G.
      - regulation and accuracy at ss_cold; LVS of the drawn core once it exists
-     - the well tied to VIN moves the output to 1.382 V at ss_cold and 10 mA (dc bench on a
-       patched copy), 17 mV below the design
+     - with the well tied to VIN the output fell to 1.382 V at ss_cold and 10 mA (dc bench on a
+       patched copy of the 10 um follower circuit), 16 mV below the design at that time
    * - R4
      - The one-step slope of the trim procedure multiplies reading error, and a +1/-1 mV pair of
        readings sends the solve to a far code.
@@ -56,7 +56,7 @@ finding with the test or run that now covers it. Figures are schematic, from
      - serious
      - trimsteps runs at 0.5 mA; the model gets a dropout limit.
      - trim_step and trim_span at ss_cold; model_match at code 31, 10 mA, ss_cold
-     - steps 4.95 to 6.90 mV, span 84.5 mV or more; model_match waits for the model
+     - steps 4.97 to 6.90 mV, span 84.6 mV or more; model_match waits for the model
    * - R6
      - A follower pole at four times the unity-gain frequency leaves a closed-loop pair with
        damping 0.37 that a probe at FB does not show.
@@ -70,7 +70,7 @@ finding with the test or run that now covers it. Figures are schematic, from
      - minor
      - The follower and enhancer are sized for the larger gate capacitance.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 95.9 deg
+     - phase margin at G 83.5 deg
    * - R8
      - Kind models judges no layout, so the locked configuration alone never checks the drawn
        core.
@@ -85,6 +85,6 @@ finding with the test or run that now covers it. Figures are schematic, from
      - Already handled. The enhancer's shunt raises the follower current to
        (I(pull-up) + 4 I(shunt))/5, 10.9 uA at ss_cold and 10 mA, and the unit current there is
        1.5 uA rather than 1 uA. A scaled replica pull-up, the suggested fix, was built and then
-       removed, because it lowered A at ss_cold by 40 mV and was not needed.
+       removed, because it lowered A at ss_cold by 59 mV and was not needed.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 95.9 deg; 82.6 deg on the earlier circuit without the shunt change
+     - phase margin at G 83.5 deg at ss_cold and 10 mA

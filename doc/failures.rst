@@ -13,20 +13,20 @@ VIN - 0.2 V and the follower, whose threshold is only 0.12 V at that corner, sti
 microamperes with its gate at its source. The enhancer mirror multiplied that current by four into
 G, and the pull-up, in triode with 0.1 V across it, could not hold G high. The fix has three parts:
 a shunt of six unit sinks at SNS takes the follower's first 6 Iu so that the mirror stays off at
-light load, the follower was narrowed from 20 to 10 um so that its source-gate drop is larger at the
+light load, the follower was narrowed from 20 to 7 um so that its source-gate drop is larger at the
 same current, and the amplifier's mirror load was doubled in width so that A rises further. The
-output at that corner is now 1.4074 V (dc bench). The planted fault ``enhancer_shunt_missing``
+output at that corner is now 1.4037 V (dc bench). The planted fault ``enhancer_shunt_missing``
 removes the shunt again and must fail the regulation row.
 
 Amplifier transconductance lost in triode sinks
 -----------------------------------------------
 
-The loop at 10 mA crossed at 0.4 MHz instead of the expected 2 MHz, and the loop gain at 10 kHz was
-only 32 dB. The folding sinks were drawn as W=1 L=2 devices at 2 uA, in strong inversion with a
+In an early scratch run with a stand-in bias, the loop at 10 mA crossed at 0.4 MHz instead of the
+expected 2 MHz, and the loop gain at 10 kHz was only 32 dB. The folding sinks were drawn as W=1 L=2 devices at 2 uA, in strong inversion with a
 saturation voltage near 0.25 V, and they sat at 0.14 V in triode. Their low output resistance took
 most of the input pair's signal current. The NMOS unit device became W=4 L=2 (gm/ID 17 to 21), and
 the adaptive-bias mirrors were widened to keep them in weak inversion. The crossing at 10 mA is now
-1.1 to 1.5 MHz.
+0.99 to 1.29 MHz with the final 6 pF Cc.
 
 Consumers at a different finger width from the bias units
 ---------------------------------------------------------
@@ -44,16 +44,17 @@ In the first accuracy run one mismatch sample moved 11 mV between 0.5 and 10 mA,
 nominal. The two mirror halves that add IADP/2 to the folding sinks differed by 4 %, and with IADP
 near 26 uA at 10 mA that is 0.5 uA of imbalance, an input offset that grows with the load and that
 the trim at 5 mA cannot remove. The replica ratio was cut from 1:500 to 1:800, which halves the
-imbalance. The worst sample at ff_hot moved from 1.4192 V to 1.4156 V (trim bench, 30 samples).
+imbalance. The worst sample at ff_hot moved from 1.4192 V to 1.4156 V (trim bench, 30 samples), and
+is 1.4140 V in the final circuit.
 
 Replica pull-up lowered the amplifier output at ss_cold
 -------------------------------------------------------
 
 A pass replica wired as a diode from VIN to G was added to raise the buffer current at 10 mA. It
 raised the follower's current at ss_cold and 10 mA to 20 uA, its source-gate drop to 0.67 V, and
-pushed A down to 0.18 V, where the output cascode was deep in triode and the output fell to
-1.3942 V. The phase margin at G without it is far above the limit, so it was removed and A is now
-0.237 V there.
+pushed A down to 0.18 V (10 um follower), where the output cascode was deep in triode and the output
+fell to 1.3942 V. Without it the phase margin at G at that corner was 82.6 deg, far above the limit,
+so it was removed, and A rose to 0.237 V with the same follower.
 
 Bench faults
 ------------

@@ -27,7 +27,7 @@ wire loads). The core is not drawn yet, and the Verilog-A model is not built yet
 | Block | File | Contents |
 |---|---|---|
 | nelvo_bias | cells/nelvo_bias.spice | beta-multiplier (res_high_po), start-up, cascode bias legs |
-| nelvo_ea | cells/nelvo_ea.spice | PMOS-input folded cascode, Miller Cc of 5 pF from VOUT to A, adaptive tail |
+| nelvo_ea | cells/nelvo_ea.spice | PMOS-input folded cascode, Miller Cc of 6 pF from VOUT to A, adaptive tail |
 | nelvo_buf | cells/nelvo_buf.spice | pfet_01v8_lvt follower in its own well tied to G, ten unit pull-ups |
 | nelvo_sre | cells/nelvo_sre.spice | enhancer diode at SNS, four mirror copies into G, six-unit shunt |
 | nelvo_pass | cells/nelvo_pass.spice | 1600 um of pfet_01v8_lvt at L = 0.35 um, 2 um replica |
@@ -51,18 +51,18 @@ value over the corners is given, with the corner where it falls.
 
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
-| regulation at midscale, 0.5 and 10 mA | 1.379 to 1.421 V | 1.4074 V | ff_hot, 0.5 mA |
-| accuracy after one trim at 27 C, 30 mismatch samples | 1.379 to 1.421 V | see below | |
-| undershoot, 0.5 to 10 mA in 1 us into 1 nF | 150 mV | 108.2 mV | ff_hot |
-| settling from 2 us after either edge | 14 mV | 1.9 mV | ff_hot |
-| phase margin at 0.5 and 10 mA, probes at FB and at G | 50 deg | 59.1 deg | ff_hot, 0.5 mA |
-| ground current at 0.5 mA | 90 uA | 49.3 uA | tt |
-| supply rejection at 10 kHz, 10 mA, 1.8 V | 40 dB | 49.9 dB | ss_cold |
-| trim step, reference at 0.582 and 0.618 V | 4 to 8 mV | 4.95 to 6.90 mV | ff_hot |
-| trim span about midscale | 60 mV | 84.5 mV | ff_hot |
-| output 100 us after a 10 us supply ramp | 1.379 to 1.421 V | 1.4074 V | ff_hot |
+| regulation at midscale, 0.5 and 10 mA | 1.379 to 1.421 V | 1.3963 to 1.4037 V | ss_cold 10 mA, ff_hot 0.5 mA |
+| accuracy after one trim at 27 C, 30 mismatch samples | 1.379 to 1.421 V | 1.3922 to 1.4140 V | ff_hot |
+| undershoot, 0.5 to 10 mA in 1 us into 1 nF | 150 mV | 115.2 mV | ff_hot |
+| settling from 2 us after either edge | 14 mV | 1.37 mV | ff_hot |
+| phase margin at 0.5 and 10 mA, probes at FB and at G | 50 deg | 58.3 deg | ff_hot, 0.5 mA |
+| ground current at 0.5 mA | 90 uA | 47.9 uA | tt |
+| supply rejection at 10 kHz, 10 mA, 1.8 V | 40 dB | 47.5 dB | ss_cold |
+| trim step, reference at 0.582 and 0.618 V | 4 to 8 mV | 4.97 to 6.90 mV | ff_hot |
+| trim span about midscale | 60 mV | 84.6 mV | ff_hot |
+| output 100 us after a 10 us supply ramp | 1.379 to 1.421 V | 1.3963 to 1.4036 V | ss_cold, ff_hot |
 | beta-multiplier current after the ramp | 0.5 uA | 1.51 uA | ss_cold |
-| undershoot, stretch | 100 mV | 108.2 mV, missed | ff_hot |
+| undershoot, stretch | 100 mV | 115.2 mV, missed | ff_hot |
 | model against transistors | 3 mV | not built | |
 | trim yield on the model, 500 draws | 99 % | not built | |
 

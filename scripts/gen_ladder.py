@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write cells/nelvo_ladder.spice, the feedback ladder and its 5-bit tap selector."""
 
 import sys
 from fractions import Fraction

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the sky130 core devices, swept with ngspice into build/gmid/.
-
-Voltages, currents and thresholds are stored as magnitudes, so PMOS rows read like NMOS rows.
-The kit bins its models by finger width, and a device drawn with narrower fingers than the
-table's 10 um can carry tens of percent more current per um, so sweep that width with --width.
-"""
-
 import argparse
 import math
 import os
@@ -35,6 +28,8 @@ CORNERS = {
 }
 ALIASES = {"ss_cold": "ss", "ff_hot": "ff"}
 
+# the kit bins its models by finger width, and narrower fingers carry tens of percent
+# more current per um than the 10 um default, so sweep the width a design uses with --width
 WIDTH = 10.0
 VDS = 0.4
 VGS_MAX = 1.8

@@ -7,7 +7,6 @@ CORNER ?= tt
 
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
-export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all test pytest signoff gmid ladder venv clean
 

@@ -70,8 +70,8 @@ Everything not yet met or not yet built is listed in `signoff/pending`, which CI
 
 ## Commands
 
-Python 3.11 with numpy, scipy, pytest and matplotlib, in a virtual environment that the Makefile
-makes.
+Python 3.11 with numpy and pytest, in a virtual environment that the Makefile makes. Only the
+packages that the project imports are installed.
 
 | Command | What it does |
 |---|---|

@@ -25,8 +25,10 @@ CORNERS = {
     "tt": ("tt", 27, ("nom", "nom"), "res_typical__cap_typical"),
     "ss": ("ss", -20, ("high", "high"), "res_high__cap_high"),
     "ff": ("ff", 85, ("low", "low"), "res_low__cap_low"),
+    "sf": ("sf", -20, ("low", "low"), "res_low__cap_low"),
+    "fs": ("fs", 85, ("high", "high"), "res_high__cap_high"),
 }
-ALIASES = {"ss_cold": "ss", "ff_hot": "ff"}
+ALIASES = {"ss_cold": "ss", "ff_hot": "ff", "sf_cold": "sf", "fs_hot": "fs"}
 
 # the kit bins its models by finger width, and narrower fingers carry tens of percent
 # more current per um than the 10 um default, so sweep the width a design uses with --width
@@ -40,8 +42,9 @@ QUANTITIES = ("id", "gm", "gds", "cgg", "vth", "vdsat")
 JOBS = 4
 
 
-def model_header(corner):
-    process, temperature, (res, cap), rescap = CORNERS[corner]
+def model_header(corner, temperature=None):
+    process, corner_temperature, (res, cap), rescap = CORNERS[corner]
+    temperature = corner_temperature if temperature is None else temperature
     lines = [
         ".param MC_MM_SWITCH=0",
         ".param MC_PR_SWITCH=0",

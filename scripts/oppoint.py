@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLY = {"tt": 1.80, "ss": 1.65, "ff": 1.95}
+SUPPLY = {"tt": 1.80, "ss": 1.65, "ff": 1.95, "sf": 1.65, "fs": 1.95}
 BLOCKS = {
     "xcore.xea": "nelvo_ea",
     "xcore.xbuf": "nelvo_buf",
@@ -46,8 +46,8 @@ def devices():
     return found
 
 
-def deck(corner, load, supply, listed):
-    lines = ["nelvo operating point", *gmid.model_header(corner), f".param vdd={supply}"]
+def deck(corner, load, supply, listed, temperature=None):
+    lines = ["nelvo operating point", *gmid.model_header(corner, temperature), f".param vdd={supply}"]
     lines += [f".include {ROOT / 'cells' / cell}.spice" for cell in CELLS]
     lines += [
         "vs vsup 0 {vdd}",
@@ -114,13 +114,14 @@ def main():
     parser.add_argument("corner", choices=sorted(gmid.CORNERS) + sorted(gmid.ALIASES))
     parser.add_argument("load", type=float, help="load current in A")
     parser.add_argument("--vin", type=float)
+    parser.add_argument("--temp", type=float)
     arguments = parser.parse_args()
     corner = gmid.ALIASES.get(arguments.corner, arguments.corner)
     supply = arguments.vin or SUPPLY[corner]
     listed = devices()
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "oppoint.sp"
-        path.write_text(deck(corner, arguments.load, supply, listed))
+        path.write_text(deck(corner, arguments.load, supply, listed, arguments.temp))
         # the kit bins by finger width only in this mode, which must be set before parsing
         (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\n")
         run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)

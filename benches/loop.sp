@@ -14,8 +14,8 @@ RT1 t1 0 1k
 RT0 t0 0 1k
 xbias vin 0 pbias pcas nbias ncas nelvo_bias
 xea vin 0 vref fbin a vout iadp pbias pcas nbias ncas nelvo_ea
-xbuf vin a gdrive sns pbias nelvo_buf
-xsre 0 gdrive sns nbias nelvo_sre
+xbuf vin 0 a gdrive sns na iadp pbias nbias nelvo_buf
+xsre 0 gdrive sns nbias na nelvo_sre
 xpass vin 0 gpass vout iadp nelvo_pass
 xladder vout fb t4 t3 t2 t1 t0 vin 0 nelvo_ladder
 CL vout 0 1n

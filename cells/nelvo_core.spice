@@ -1,5 +1,5 @@
 .subckt nelvo_core VIN VSS VREF FB VOUT G IADP PBIAS PCAS NBIAS NCAS
 XEA VIN VSS VREF FB A VOUT IADP PBIAS PCAS NBIAS NCAS nelvo_ea
-XBUF VIN A G SNS PBIAS nelvo_buf
-XSRE VSS G SNS NBIAS nelvo_sre
+XBUF VIN VSS A G SNS NA IADP PBIAS NBIAS nelvo_buf
+XSRE VSS G SNS NBIAS NA nelvo_sre
 .ends

@@ -4,11 +4,13 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/nelvo.toml
 BENCHES := dc iq step loop psr trimsteps startup trim
 CORNER ?= tt
+DRAWN := nelvo_ea nelvo_buf nelvo_sre
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all test pytest signoff gmid ladder venv clean
+.PHONY: all test pytest signoff layout gmid ladder venv clean
 
 all: $(VENV)/ready
 	@mkdir -p build/sim
@@ -24,6 +26,14 @@ pytest: $(VENV)/ready
 
 signoff: $(VENV)/ready
 	signoff run $(CONFIG)
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$* build/gds
+	@rm -f $@
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$@ not written, see build/layout/$*/magic.log"; exit 1; }
 
 gmid: $(VENV)/ready
 	$(PYTHON) scripts/gmid.py

@@ -46,8 +46,4 @@ XCC1 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCC2 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCC3 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCC4 A VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-
-* wire loads
-CWA A VSS 20f
-CWT TAIL VSS 10f
 .ends

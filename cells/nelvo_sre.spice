@@ -17,7 +17,4 @@ XS0 SNS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 * four times the light-load current, 16 uA at no load and none above 4 mA,
 * so the full follower current reaches the mirror at heavy load
 XSA SNS NA VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-
-* wire loads
-CWS SNS VSS 5f
 .ends

@@ -46,6 +46,7 @@ let phase_fb = 180 + cph(t_fb)*180/pi
 meas ac ugf_fb when mag_fb=1 fall=1
 meas ac pm_fb find phase_fb when mag_fb=1 fall=1
 echo "pm_deg = $&pm_fb"
+echo "pm_fb_deg = $&pm_fb"
 
 alter @vpg[acmag] = 1
 ac dec 20 1k 1g
@@ -60,6 +61,7 @@ let phase_g = 180 + cph(t_g)*180/pi
 meas ac ugf_g when mag_g=1 fall=1
 meas ac pm_g find phase_g when mag_g=1 fall=1
 echo "pm_deg = $&pm_g"
+echo "pm_g_deg = $&pm_g"
 
 .endc
 .end

@@ -20,13 +20,24 @@ RL vout 0 2.8k
 set num_threads=1
 save v(vout) @m.xdut.xbias.xpl.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 110u uic
-meas tran vout_v find v(vout) at=110u
+meas tran vout_light find v(vout) at=110u
 let core = @m.xdut.xbias.xpl.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-meas tran bias_ua find core at=110u
+meas tran bias_light find core at=110u
+echo "vout_v = $&vout_light"
+echo "bias_ua = $&bias_light"
+echo "vout_light_v = $&vout_light"
+echo "bias_light_ua = $&bias_light"
+
+* names differ between the runs, so a measure that missed its event leaves its name
+* undefined and the echo below voids the run instead of printing the first run's value
 alter RL 140
 tran 20n 110u uic
-meas tran vout_v find v(vout) at=110u
+meas tran vout_heavy find v(vout) at=110u
 let core = @m.xdut.xbias.xpl.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-meas tran bias_ua find core at=110u
+meas tran bias_heavy find core at=110u
+echo "vout_v = $&vout_heavy"
+echo "bias_ua = $&bias_heavy"
+echo "vout_heavy_v = $&vout_heavy"
+echo "bias_heavy_ua = $&bias_heavy"
 .endc
 .end

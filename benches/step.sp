@@ -38,5 +38,7 @@ echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "settle_mv = $&rise_mv"
 echo "settle_mv = $&fall_mv"
+echo "rise_settle_mv = $&rise_mv"
+echo "fall_settle_mv = $&fall_mv"
 .endc
 .end

@@ -36,14 +36,24 @@ XNB LEGSINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 
 * start-up
 * both the diode gate and the cascode gate of the k = 4 side must be lifted
-* long injectors, at most 5 uA in a 10 us ramp and 14 uA in a 1 us ramp
+* long injectors, on while START is low, 14 uA at most
 XSG NGATE START VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSC NCAS START VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* quarter-unit sense pulls START to VIN once the core runs, then carries only leakage
-XSS START PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* keeper held off, its leakage holds START low at zero current
-XSK START VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.2 pF keeps START low while VIN ramps
+* sense, two unit sources, pulls START to VIN once the core runs
+XSS1 START PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XSS2 START PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* sink, eight long devices in series with their gates on VIN
+* it pulls START low whenever the core carries no current, whatever the ramp, and its
+* 0.36 to 0.62 uA is under a fifth of the sense current at every corner
+XSK1 START VIN STACK1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSK2 STACK1 VIN STACK2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSK3 STACK2 VIN STACK3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSK4 STACK3 VIN STACK4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSK5 STACK4 VIN STACK5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSK6 STACK5 VIN STACK6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSK7 STACK6 VIN STACK7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSK8 STACK7 VIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.2 pF holds START low while a fast ramp outruns the sink
 XCS START VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * decoupling, 1 pF each against kickback from the consumers' drains and supply ripple

@@ -2,6 +2,7 @@ PYTHON_BASE ?= /usr/bin/python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/nelvo.toml
+CORE := signoff/nelvo_core.toml
 BENCHES := dc iq step loop psr trimsteps startup trim
 CORNER ?= tt
 DRAWN := nelvo_ea nelvo_buf nelvo_sre
@@ -10,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all test pytest signoff layout gmid ladder venv clean
+.PHONY: all test pytest signoff layout layout-png gmid ladder venv clean
 
 all: $(VENV)/ready
 	@mkdir -p build/sim
@@ -19,13 +20,13 @@ all: $(VENV)/ready
 	done; wait
 	@for bench in $(BENCHES); do grep -E "^(row|$$bench )" build/sim/$$bench.log || { echo "$$bench: no result, see build/sim/$$bench.log"; exit 1; }; done
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
-	signoff run $(CONFIG)
+signoff: $(VENV)/ready layout
+	signoff run $(CORE); core=$$?; signoff run $(CONFIG); whole=$$?; test $$core -eq 0 && test $$whole -eq 0
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -34,6 +35,9 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$@ not written, see build/layout/$*/magic.log"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 gmid: $(VENV)/ready
 	$(PYTHON) scripts/gmid.py

@@ -21,23 +21,27 @@ set num_threads=1
 save v(vout) @m.xdut.xbias.xpl.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 110u uic
 meas tran vout_light find v(vout) at=110u
+meas tran peak_light max v(vout)
 let core = @m.xdut.xbias.xpl.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 meas tran bias_light find core at=110u
 echo "vout_v = $&vout_light"
 echo "bias_ua = $&bias_light"
 echo "vout_light_v = $&vout_light"
 echo "bias_light_ua = $&bias_light"
+echo "peak_light_v = $&peak_light"
 
 * names differ between the runs, so a measure that missed its event leaves its name
 * undefined and the echo below voids the run instead of printing the first run's value
 alter RL 140
 tran 20n 110u uic
 meas tran vout_heavy find v(vout) at=110u
+meas tran peak_heavy max v(vout)
 let core = @m.xdut.xbias.xpl.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 meas tran bias_heavy find core at=110u
 echo "vout_v = $&vout_heavy"
 echo "bias_ua = $&bias_heavy"
 echo "vout_heavy_v = $&vout_heavy"
 echo "bias_heavy_ua = $&bias_heavy"
+echo "peak_heavy_v = $&peak_heavy"
 .endc
 .end

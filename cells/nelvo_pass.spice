@@ -23,7 +23,9 @@ XP18 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 
 XP19 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 XP20 VOUT G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 
-* replica, 1:800 of the array, 0.6 uA at 0.5 mA and 20 uA at 10 mA into the amplifier tail
+* replica, 1:800 of the array by width, into the amplifier tail: 1.8 to 2.1 uA at 0.5 mA and
+* 18 to 21 uA at 10 mA (five corners, scripts/oppoint.py); more than 1:800 because its drain
+* sits far below VOUT and its 2 um finger falls in another model bin than the array's 5 um
 XREP IADP G VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

@@ -45,7 +45,7 @@ Unit widths were chosen from the gm/ID tables (``scripts/gmid.py``). The PMOS so
 Operating point
 ---------------
 
-All figures below come from plain ngspice runs of the schematic (transistors), with ``set ngbehavior=hsa``, outside CI. The bench loads each output with 0.5 pF (PBIAS and PCAS to VIN, NBIAS and NCAS to VSS) and measures Iu in one cascoded unit source into VIN/2 and one cascoded unit sink from VIN. The corners are tt (1.80 V, 27 C, typical passives), ss_cold (ss, 1.65 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low).
+All figures below come from plain ngspice runs of the schematic (transistors), with ``set ngbehavior=hsa``, outside CI. The bench loads each output with 0.5 pF (PBIAS and PCAS to VIN, NBIAS and NCAS to VSS) and measures Iu in one cascoded unit source into VIN/2 and one cascoded unit sink from VIN. The corners are tt (1.80 V, 27 C, typical passives), ss_cold (ss, 1.65 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). These tables were taken on the first start-up circuit, at three corners; the present start-up adds its sink current, 0.39 to 0.55 uA over the five corners (see Start-up), to the block's supply current, and the tables were not rerun with it.
 
 .. list-table:: Operating point (``op``) at each corner
    :header-rows: 1
@@ -86,7 +86,7 @@ All figures below come from plain ngspice runs of the schematic (transistors), w
      - 0.199
      - 0.153
      - 0.262
-   * - Start-up devices, static current (nA)
+   * - Start-up devices of the first circuit, static current (nA)
      - 0.003
      - 0.002
      - 0.44
@@ -171,47 +171,88 @@ An AC run from VIN to the unit currents gives 1.4 %/V (source) and 1.6 %/V (sink
 Start-up
 --------
 
-The core also rests with no current at all, because its gates can settle at VIN and VSS. Two long PMOS injectors, XSG into NGATE and XSC into NCAS, lift both gates of the k = 4 side while the node START is low. START is held low by the 0.2 pF capacitor XCS while VIN ramps and by the leakage of the keeper XSK, whose gate is at VSS. Once current flows, the sense device XSS, a quarter-size copy of the unit source, pulls START to VIN and the injectors turn off. XSS then has no voltage across it and carries only the keeper's leakage. No start-up device carries current once the block is biased, except the off-state leakage of the injectors, 0.44 nA at ff_hot, which flows into the core.
+The core also rests with no current at all, because its gates can settle at VIN and VSS. Two long
+PMOS injectors, XSG into NGATE and XSC into NCAS, lift both gates of the k = 4 side while the node
+START is low. START is a current comparison: the sense pair XSS1 and XSS2, two unit sources on
+PBIAS, pull it towards VIN, and the sink XSK1 to XSK8, eight long NMOS devices in series with their
+gates on VIN, pull it towards VSS with 0.39 to 0.55 uA. With no current in the core the sense pair
+is off, the sink wins, START falls and the injectors conduct, whatever the supply did before; once
+the core runs, the sense pair carries two units, about four times the sink, START rises to within
+12 mV of VIN and the injectors turn off. The 0.2 pF capacitor XCS only holds START low while a
+ramp faster than the sink can follow. The start-up thus senses the zero-current state itself, on
+any ramp and after a brown-out.
 
-In the transient runs every node starts at 0 V (``uic``) and VIN ramps from 0 V to its corner value. Iu is read in the third branch, and the table gives the time after which it stays within 2 % of its final value.
+Once biased, the sink carries 0.39 to 0.55 uA from VIN for good, which is counted in the ground
+current, and the injectors leak at most 1.6 nA (fs_hot) into the core.
 
-.. list-table:: Start-up, ``tran`` with VIN ramped from 0 V, 0.5 pF on each output
+The table comes from ``scripts/bias_startup.py`` (the bias block alone, schematic, 0.5 pF on each
+output, ``tran`` with every node at 0 V and VIN ramped from 0 V to the corner's supply, or held at
+its value with the core's gates forced to the zero-current state, or dipped to 0.9 V for 20 us from
+10 us). It gives the time after which the unit current Iu stays within 2 % of its final value.
+
+.. list-table:: Start-up of the bias block, ``scripts/bias_startup.py``
    :header-rows: 1
 
-   * - Ramp and load
+   * - Case
      - tt
      - ss_cold
      - ff_hot
-   * - 10 us, loads to the rails
-     - 9.8 us
-     - 10.2 us
-     - 8.7 us
-   * - 10 us, all loads to VSS
-     - 11.3 us
-     - 11.2 us
+     - sf_cold
+     - fs_hot
+   * - ramp of 1 us
+     - 4.2 us
+     - 5.6 us
+     - 3.7 us
+     - 4.7 us
+     - 4.7 us
+   * - ramp of 10 us
+     - 11.0 us
      - 12.8 us
-   * - 1 us, loads to the rails
-     - 3.3 us
-     - 3.5 us
-     - 2.4 us
-   * - 1 us, all loads to VSS
-     - 4.5 us
-     - 2.5 us
+     - 9.6 us
+     - 11.8 us
+     - 11.7 us
+   * - ramp of 1 ms
+     - 0.63 ms
+     - 0.71 ms
+     - 0.60 ms
+     - 0.76 ms
+     - 0.59 ms
+   * - ramp of 100 ms
+     - 63 ms
+     - 71 ms
+     - 60 ms
+     - 76 ms
+     - 59 ms
+   * - dip to 0.9 V for 20 us, ending at 32 us
+     - 32.1 us
+     - 33.5 us
+     - 31.8 us
+     - 33.2 us
+     - 31.7 us
+   * - held in the zero-current state, VIN at its value
+     - 4.0 us
+     - 6.1 us
+     - 3.1 us
      - 4.8 us
-   * - 100 us, loads to the rails
-     - 71 us
-     - 74 us
-     - 72 us
-   * - 100 us, all loads to VSS
-     - 68 us
-     - 100 us
-     - 70 us
-   * - Injector peak, 10 us and 1 us ramps
-     - 3.5 and 9.7 uA
-     - 4.6 and 6.1 uA
-     - 2.3 and 13.3 uA
+     - 3.5 us
+   * - Iu at the end of every case
+     - 2.004 uA
+     - 1.509 uA
+     - 2.814 uA
+     - 2.123 uA
+     - 2.057 uA
+   * - sink current at the end
+     - 0.48 uA
+     - 0.39 uA
+     - 0.55 uA
+     - 0.49 uA
+     - 0.45 uA
 
-Every run ends at the operating-point current and stays there until the end of the run, 50 us after the ramp. In the 100 us ramps Iu follows VIN and settles as the ramp ends. Iu overshoots by at most 15 % (10 us ramp, loads to VSS, tt). With VIN stepped in 10 ns the block settles within 2.7 us. With the two injectors removed, the 10 us ramp leaves Iu at 0.000 uA (tt, ss_cold) and 0.003 uA (ff_hot), which shows that the zero-current state exists and that the start-up circuit is what leaves it.
+On the slow ramps Iu reaches half its final value with VIN at 0.76 to 0.95 V and then follows VIN,
+so the settling time is set by the ramp, not by the start-up. In the dip Iu stays above half its
+value at every corner but sf_cold, where it falls below half and is back 1.2 us after the supply.
+The whole regulator's start-up from a 10 us ramp is a row (startup bench), and its peak output
+during that ramp is printed as ``peak_light_v`` and ``peak_heavy_v``.
 
 Limitations
 -----------

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was brought up, with its cause and the fix now in the
-design. All runs are schematic.
+Each failure met while the circuit was brought up and drawn, with its cause and the fix now in the
+design. Runs of the first circuit are schematic; runs since the core was drawn name what they
+simulated.
 
 Pass held on at ff, 85 C and 0.5 mA
 -----------------------------------
@@ -64,3 +65,59 @@ one operating point is lost when the next analysis makes a new plot, so the dc b
 value right after its ``op``, and the trim-steps bench keeps its supply level and results in the
 ``const`` plot. The loop bench first read the voltage-injection result from the wrong ``ac`` plot.
 Both failures stopped the run with an ngspice error rather than giving a wrong figure.
+
+Gate drive at the ends of the pass gate's range
+-----------------------------------------------
+
+At fs, 85 C and 0.5 mA the first circuit's output read 1.448 V: the pass needs G within about
+50 mV of VIN, the amplifier's output stopped at VIN - 0.155 V, and the ten fixed pull-up units could
+not lift G past a follower still carrying 10 uA. At sf, -20 C, 1.65 V and 10 mA it read 1.3688 V,
+with A at 0.098 V. The two ends pull the buffer's current in opposite directions: more pull-up
+current lifts G at light load, and less keeps the follower's drop small so that A stays up at
+heavy load.
+
+Attempts, each run with the dc bench on the schematic:
+
+1. Twenty fixed pull-up units: 1.4155 V at fs_hot and 0.5 mA, but 1.3940 V at ss_cold and 10 mA.
+2. A pull-up made strong at every load by a diode of lower density: the light-load level was met,
+   but the phase margin fell to 49 deg and the ground current rose to 101 uA, past its limit of
+   90 uA.
+3. A pull-up and an enhancer shunt that are strong at light load and fall with the replica
+   current: a light-load sense of two unit sources less IADP/2 (NA) adds 1.5 times its current to
+   the pull-up's bias and four times it to the shunt, so the pull-up gives 32 uA at light load and
+   10 uA above about 4 mA. This is the design. With the core drawn and extracted the output reads
+   1.4075 V at fs_hot and 0.5 mA and 1.3910 V at sf_cold and 10 mA
+   (``signoff sim signoff/nelvo.toml dc --corner CORNER``).
+
+What is left: at fs_hot and 0.5 mA A sits at 1.71 V and at sf_cold and 10 mA at 0.17 V
+(block_buf), outside the range in which the amplifier's gain reaches 40 dB (block_ea), so the
+output moves 9.0 and 7.3 mV between the loads, against 3 mV in the error budget. The rows are met;
+the budget miss is listed in ``signoff/pending``. The follower pole at G is 12.8 to 18.7 MHz at
+10 mA (block_buf), under the architecture's 25 MHz, because the pull-up falls to 10 uA; the margin
+with the probe at G is a row and is met.
+
+Start-up held by a capacitor
+----------------------------
+
+The first start-up kept its injectors on only while a 0.2 pF capacitor held START low. On ramps of
+1 ms or longer START followed VIN through leakage, and a core forced into the zero-current state
+with VIN up restarted only after 31 ms (tt) to 86 ms (ss_cold). The sense now compares the core's
+current with a static sink of eight long devices in series, so START falls whenever the core
+carries no current. The bias block starts on 1 us to 100 ms ramps, after a dip to 0.9 V and from the
+held zero-current state at all five corners (doc/bias.rst, ``scripts/bias_startup.py``).
+
+Planted fault lost when the core was extracted
+----------------------------------------------
+
+The regulation row's planted fault first removed the enhancer's shunt from the schematic. After the
+enhancer was redrawn its patch no longer applied, and once ``signoff/nelvo.toml`` simulated the
+extracted core, a schematic change to a drawn cell no longer reached the benches: on a patched copy
+the dc bench read 1.4075 V at fs_hot, the clean figure. The fault now leaves a via out of the
+enhancer's layout script, and the same run reads 1.5287 V, out of the band.
+
+Block bench lost its figure across analyses
+-------------------------------------------
+
+The buffer's block bench measured the level of A for 10 mA in the ``dc`` plot, ran ``ac``, and then
+printed the measure, which ngspice no longer found in the new plot; the run stopped with an error
+and gave no figure. It now prints each ``dc`` figure before the ``ac`` analysis.

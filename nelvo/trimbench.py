@@ -34,6 +34,11 @@ UPPER_CELLS = ("cells/nelvo_core.spice", "cells/nelvo.spice")
 NGSPICE_MINUTES = 20
 MARKER = "nelvo_point"
 
+# codes read in one run around a code that the procedure asks for, and the
+# most runs that the procedure may need
+ROUND_SPAN = 2
+ROUNDS = 6
+
 _MARK_LINE = re.compile(rf"{MARKER} (\d+)")
 _VALUE_LINE = re.compile(r"v\(vout\)\s*=\s*(\S*)")
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -45,6 +50,13 @@ _FAILURE = re.compile(
 
 class BenchError(Exception):
     pass
+
+
+class Unread(Exception):
+    # the procedure asked for a code that no run has read yet
+    def __init__(self, code):
+        super().__init__(f"code {code} not read yet")
+        self.code = code
 
 
 @dataclass(frozen=True)
@@ -101,6 +113,10 @@ def deck(header, netlist, vref, points, upper=()):
         "xdut vin 0 vout vref trim4 trim3 trim2 trim1 trim0 nelvo",
         "cload vout 0 1n",
         f"iload vout 0 dc {TRIM_LOAD_A}",
+        "",
+        "* the direct iteration from zero never converges in this circuit, so every op",
+        "* starts with gmin stepping",
+        ".options noopiter",
         "",
         ".control",
         "set num_threads=1",
@@ -182,6 +198,32 @@ def measure(simulate, setup, points, name):
     return parse(text, len(points))
 
 
+def run_procedure(simulate, setup):
+    # The procedure reads codes one at a time, as from a tester. Each ngspice
+    # run reads a batch of codes at the trim condition, and the procedure starts
+    # again from its first reading whenever it asks for a code not yet read;
+    # it is deterministic, so it repeats its earlier reads from the table.
+    table = {}
+    batch = [trim.MIDSCALE, trim.MIDSCALE + 1]
+    for round_ in range(ROUNDS):
+        points = [Point(code, TRIM_VIN_V, TRIM_TEMP_C, TRIM_LOAD_A) for code in batch]
+        table.update(zip(batch, measure(simulate, setup, points, f"codes{round_ + 1}")))
+
+        def read(code):
+            if code in table:
+                return table[code]
+            if code not in CODES:
+                return None
+            raise Unread(code)
+
+        try:
+            return trim.trim(read), table
+        except Unread as missing:
+            batch = [code for code in range(missing.code - ROUND_SPAN, missing.code + ROUND_SPAN + 1)
+                     if code in CODES and code not in table]
+    raise BenchError(f"the procedure still asked for new codes after {ROUNDS} runs")
+
+
 def settings(environ):
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SEED")
     missing = [name for name in names if name not in environ]
@@ -217,12 +259,7 @@ def main(environ=None, simulate=run_ngspice):
     try:
         setup = settings(environ)
 
-        # all codes at the trim condition
-        # The meter serves the procedure from this table, so one run of 32
-        # operating points stands in for the reads of a tester.
-        table_points = [Point(code, TRIM_VIN_V, TRIM_TEMP_C, TRIM_LOAD_A) for code in CODES]
-        table = dict(zip(CODES, measure(simulate, setup, table_points, "codes")))
-        result = trim.trim(table.get)
+        result, table = run_procedure(simulate, setup)
 
         # trimmed part over supply, temperature and load
         repeat = Point(result.code, TRIM_VIN_V, TRIM_TEMP_C, TRIM_LOAD_A)

@@ -224,8 +224,13 @@ def test_main(environ, capsys):
     assert found["trim_code"] == [expected]
     assert len(found["vout_v"]) == 18
     assert all(abs(volts - 1.4) < 0.006 for volts in found["vout_v"])
-    assert simulator.runs == ["codes", "conditions"]
-    assert simulator.points["codes"] == [(code, 1.8, 27.0, 0.005) for code in range(32)]
+    assert simulator.runs[0] == "codes1" and simulator.runs[-1] == "conditions"
+    assert simulator.points["codes1"] == [(16, 1.8, 27.0, 0.005), (17, 1.8, 27.0, 0.005)]
+    read = [point for name in simulator.runs[:-1] for point in simulator.points[name]]
+    assert all(point[1:] == (1.8, 27.0, 0.005) for point in read)
+    assert len(read) == len({point[0] for point in read})
+    assert {expected - 1, expected, expected + 1} <= {point[0] for point in read}
+    assert len(read) < 12
     repeat, *conditions = simulator.points["conditions"]
     assert repeat == (expected, 1.8, 27.0, 0.005)
     assert sorted(conditions) == sorted(itertools.product([expected], (1.65, 1.8, 1.95), (-20.0, 27.0, 85.0), (0.0005, 0.01)))
@@ -243,12 +248,13 @@ def test_main_rejected(environ, capsys):
 
 
 @pytest.mark.parametrize("fault", [
-    ("codes", 16, "1.40x"),
-    ("codes", 17, "drop"),
+    ("codes1", 0, "1.40x"),
+    ("codes1", 1, "drop"),
+    ("codes2", 2, "nan"),
     ("conditions", 5, "nan"),
     ("conditions", 18, "drop"),
     ("conditions", 0, 2e-4),
-    ("codes", 16, -1.0),
+    ("codes1", 0, -1.0),
 ])
 def test_main_failed(environ, capsys, fault):
     name, index, value = fault
@@ -256,6 +262,13 @@ def test_main_failed(environ, capsys, fault):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "trim bench stopped" in captured.err
+
+
+def test_main_runs_bounded(environ, capsys, monkeypatch):
+    # a procedure that keeps asking for codes no run has read stops the bench
+    monkeypatch.setattr(trimbench, "ROUNDS", 1)
+    assert main(environ, FakeSimulator()) == 1
+    assert "after 1 runs" in capsys.readouterr().err
 
 
 def test_main_repeat_within_limit(environ, capsys):

@@ -252,7 +252,10 @@ On the slow ramps Iu reaches half its final value with VIN at 0.76 to 0.95 V and
 so the settling time is set by the ramp, not by the start-up. In the dip Iu stays above half its
 value at every corner but sf_cold, where it falls below half and is back 1.2 us after the supply.
 The whole regulator's start-up from a 10 us ramp is a row (startup bench), and its peak output
-during that ramp is printed as ``peak_light_v`` and ``peak_heavy_v``.
+during that ramp is printed as ``peak_light_v`` and ``peak_heavy_v``. The startup bench has no slow-ramp case: a
+1 ms ramp of the whole regulator at the step bench's time resolution would take far longer than
+the rest of the bench, at every corner and in every fault, so the slow ramps are run on the bias
+block alone, outside CI.
 
 Limitations
 -----------

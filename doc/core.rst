@@ -23,55 +23,69 @@ two halves a side for a common-centroid layout. Two unit sources (PBIAS) give a 
 the tail. Half of IADP is also added to each folding sink, so the folded branches keep two units of
 current at every load while the pair's transconductance follows the load current.
 
-========================= ============= ============= =============
-Quantity (scripts/oppoint) tt            ss_cold       ff_hot
-========================= ============= ============= =============
-A at 0.5 mA               1.054 V       0.502 V       1.640 V
-A at 10 mA                0.729 V       0.203 V       1.259 V
-input pair, each half,    1.66 uA, 14.5 1.32 uA, 16.8 2.13 uA, 12.4
-0.5 mA (current, gm/ID)
-input pair, each half,    6.08 uA, 10.6 5.56 uA, 12.6 6.87 uA, 9.0
-10 mA (current, gm/ID)
-folding nodes at 10 mA    0.25 V        0.16 V        0.33 V
-========================= ============= ============= =============
+================================ ======= ======= ======= ======= =======
+Quantity (scripts/oppoint.py)    tt      ss_cold ff_hot  sf_cold fs_hot
+================================ ======= ======= ======= ======= =======
+A at 0.5 mA (V)                  0.977   0.450   1.530   0.319   1.692
+A at 10 mA (V)                   0.818   0.278   1.363   0.172   1.473
+G at 0.5 mA (V)                  1.479   1.119   1.855   1.071   1.905
+G at 10 mA (V)                   1.178   0.845   1.516   0.807   1.554
+input pair half at 0.5 mA (uA)   1.66    1.32    2.17    1.62    1.77
+input pair half at 10 mA (uA)    6.08    5.56    6.87    5.90    6.38
+folding nodes at 10 mA (V)       0.25    0.18    0.33    0.14    0.33
+================================ ======= ======= ======= ======= =======
 
-The output A must reach 0.20 V at ss_cold and 10 mA, and 1.64 V (VIN - 0.31 V) at ff_hot and
-0.5 mA. Both ends are at the edge of the stage. At ss_cold and 10 mA the output NMOS cascode runs
-56 mV into triode, and at ff_hot both PMOS cascodes do. The loop gain falls there, and the output
-sits 3.2 mV low and 4.2 mV high of its typical value at those two points (dc bench). The folding
-cascodes are four units wide at two units of current, which lowers the folding nodes, and the
-mirror load is twice the unit width, which raises the top of A. The follower's width sets where the
-two ends fall: at 10 um the ff_hot point was 7.8 mV high and the ss_cold point 1.6 mV low, at 5 um
-the ff_hot point was 1.1 mV high and the ss_cold point 5.2 mV low, with the phase margin at ff_hot
-and 0.5 mA down to 52 deg (both with Cc at 5 pF). The 7 um follower with 6 pF balances the two.
+These are schematic operating points at code 16 with the nominal reference. The output A must
+reach 0.17 V at sf_cold and 10 mA and 1.69 V, VIN - 0.26 V, at fs_hot and 0.5 mA. Both ends lie
+outside the range in which the amplifier's gain from FB to A reaches 40 dB (0.28 to 1.37 V at
+sf_cold and 10 mA, up to 1.56 V at fs_hot and 0.5 mA, from the block_ea bench), because there the
+output NMOS cascode and the PMOS cascodes run into triode. The loop gain falls at those two
+points, and the output moves 7.3 mV (sf_cold) and 9.0 mV (fs_hot) between 0.5 and 10 mA on the
+extracted core (dc bench), against 0.2 to 0.6 mV at the other corners. The folding cascodes are
+four units wide at two units of current, which lowers the folding nodes, and the mirror load is
+twice the unit width, which raises the top of A.
 
 Buffer and slew-rate enhancer
 -----------------------------
 
-The follower (pfet_01v8_lvt, 7 um by 0.35 um) sits in its own n-well tied to G. Ten unit sources
-pull G up. The follower's drain current flows into SNS, where the enhancer's diode (nfet_01v8_lvt)
-and four equal copies sink from G. The small-signal current of the follower is therefore
-multiplied by five at G, which sets the pole at G, and a fast fall of A pulls G down with five
-times the follower's current.
+The follower (pfet_01v8_lvt, 5 um by 0.35 um) sits in its own n-well tied to G. The follower's
+drain current flows into SNS, where the enhancer's diode (nfet_01v8_lvt) and four equal copies
+sink from G. The small-signal current of the follower is therefore multiplied by five at G, which
+sets the pole at G, and a fast fall of A pulls G down with five times the follower's current.
 
-Six unit sinks (NBIAS) take the first 6 Iu of the follower's current before the diode sees any.
-At ff, 85 C and 0.5 mA the pass must be almost off, with G above VIN - 0.1 V, while A can rise only
-to about VIN - 0.3 V. The follower then still conducts 17 uA, and without the shunt the mirror would sink
-four times that from G and hold the pass on (the output rose to 1.464 V on a copy without the
-shunt, which is now the planted fault ``enhancer_shunt_missing``). With the shunt the diode carries only what the follower conducts beyond 6 Iu. The shunt is
-a current source, so the small-signal gain of the mirror is unchanged, and in normal operation the
-diode carries 1.1 to 1.9 uA (0.09 uA at ff_hot and 0.5 mA, where it is meant to be off).
+The pass needs opposite things from the buffer at the two ends of its range. At fs, 85 C and
+0.5 mA it must be nearly off, with G within about 50 mV of VIN, while A stops a few hundred
+millivolts below VIN; at sf, -20 C and 10 mA it needs G low while A must stay above about 0.15 V.
+A strong pull-up serves the first and a weak one the second, so the pull-up follows the load:
 
-The pole at SNS lies lower than the plan's 75 MHz because the diode carries little current. Its
-effect is measured directly by the loop bench with the probe at G (phase margin in the results
-table of the README).
+- a light-load sense NA, two unit sources less IADP/2, carries 4 uA at no load and none above
+  about 4 mA;
+- the pull-up's bias is one unit sink plus 1.5 times the NA current, into a quarter-density PMOS
+  diode, and ten copies of that diode's fingers pull G up with five times its current: 32 uA at
+  0.5 mA, 10 uA at full load. A 1 pF capacitor holds the diode's gate to VIN while G slews;
+- the shunt at SNS is one unit sink plus four times the NA current. It takes the follower's
+  current at light load, so the enhancer's mirror stays off there (the diode carries 0.14 uA at
+  fs_hot and 0.5 mA) and does not hold the pass on, and it is down to one unit at heavy load,
+  where the follower's whole current beyond it reaches the mirror.
+
+The shunt is a current source, so the small-signal gain of the mirror is unchanged. The follower
+carries 13.8 to 25.2 uA at 0.5 mA and 3.0 to 5.1 uA at 10 mA over the five corners (schematic,
+``scripts/oppoint.py``). The pole at G at 10 mA is 12.8 to 18.7 MHz on the extracted buffer with its
+enhancer and the pass gate as load (block_buf), under the 25 MHz of the first plan; the loop's
+phase margin with the probe at G is a row and holds at every corner, 58.4 deg or more at 10 mA.
+
+The planted fault ``enhancer_shunt_open`` leaves the via at the top of the shunt's riser out of
+the enhancer's layout; the extracted regulator then reads 1.5287 V at fs_hot and 0.5 mA.
 
 Enhancer comparison
 ~~~~~~~~~~~~~~~~~~~
 
-The step bench was run once on the design and once on a copy with
-``doc/experiments/no_enhancer.patch`` applied, which removes the four mirror copies, with
-``signoff sim signoff/nelvo.toml step --corner CORNER`` in each tree (schematic).
+On the first circuit (ten fixed pull-up units, a fixed shunt, schematic, three corners), the step
+bench was run once on the design and once on a copy with ``doc/experiments/no_enhancer.patch``
+applied, which removes the four mirror copies, with
+``signoff sim signoff/nelvo.toml step --corner CORNER`` in each tree. The comparison was not rerun
+on the present gate drive or the drawn core; the patch changes the schematic, which the benches
+no longer simulate for the enhancer.
 
 ======== ===================== ======================== =====================
 Corner   undershoot, enhancer  undershoot, no enhancer  settling, both edges
@@ -101,8 +115,9 @@ holds the supply rejection at 10 kHz at 47.5 dB or more (loop and psr benches).
 Wire loads
 ----------
 
-Until the core is drawn, estimated wire capacitances are placed as plain capacitors on the long nets:
-20 fF on A, 10 fF on the tail, 5 fF on SNS, 60 fF on G and 150 fF on VOUT.
+The drawn cells carry the capacitance that Magic extracts from their layout. The bias, the pass
+array and the ladder are not drawn and keep estimated wire capacitances as plain capacitors on
+their long nets.
 
 Kit behaviour
 -------------

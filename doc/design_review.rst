@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements
-and the plan. They worked concrete cases through it by hand and reported only faults they could
-show. A second reading of the plan and the specification later added case C1. The table keeps each
-finding with the test or run that now covers it. Figures are schematic, from
-``signoff run signoff/nelvo.toml`` unless another run is named.
+Each finding below is a case that broke, or would have broken, the regulator, with its severity,
+the fix now in the design and the test or run that covers it. R1 to R8 were found in the plan
+before any circuit existed, C1 in a second reading of the plan, and C2 to C8 in the first circuit,
+run outside CI at the kit's skewed corners. Figures are those of the drawn and extracted core at
+the five corners tt, ss_cold, ff_hot, sf_cold and fs_hot, from
+``scripts/crossings.py --config signoff/nelvo.toml --out build/corners --corners tt ss_cold ff_hot
+sf_cold fs_hot`` (each bench once at each corner through ``signoff sim``), unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +28,7 @@ finding with the test or run that now covers it. Figures are schematic, from
      - Plain Miller compensation, Cc from VOUT to A. The pole at G is set against the Miller
        loop's crossing.
      - loop bench, probe at FB and at G, at 0.5 and 10 mA, every corner; step bench settling
-     - phase margin at G 58.5 deg or more; settling 1.37 mV or less
+     - phase margin at G 50.5 deg or more (ss_cold, 0.5 mA); settling 2.66 mV or less (fs_hot)
    * - R2
      - No fixed unity-gain frequency meets both supply rejection at ss_cold (10 mA) and phase
        margin at ff_hot (0.5 mA).
@@ -33,13 +36,14 @@ finding with the test or run that now covers it. Figures are schematic, from
      - Adaptive bias: a 1:800 pass replica adds its current to the tail and half of it to each
        folding sink.
      - psr and phase_margin rows at every corner
-     - psr 47.5 dB or more; phase margin at FB 58.3 deg or more
+     - psr 43.5 dB or more (fs_hot); phase margin at FB 63.7 deg or more (ff_hot, 0.5 mA)
    * - R3
      - With the follower's well at VIN, body effect adds about 0.19 V at ss_cold and 10 mA, and
        the pass loses its gate drive.
      - serious
      - The follower sits in its own n-well tied to G.
-     - regulation and accuracy at ss_cold; LVS of the drawn core once it exists
+     - regulation and accuracy at ss_cold and sf_cold; LVS of the drawn buffer, with the planted
+       fault follower_ring_open
      - with the well tied to VIN the output fell to 1.382 V at ss_cold and 10 mA (dc bench on a
        patched copy of the 10 um follower circuit), 16 mV below the design at that time
    * - R4
@@ -56,7 +60,7 @@ finding with the test or run that now covers it. Figures are schematic, from
      - serious
      - trimsteps runs at 0.5 mA; the model gets a dropout limit.
      - trim_step and trim_span at ss_cold; model_match at code 31, 10 mA, ss_cold
-     - steps 4.97 to 6.90 mV, span 84.6 mV or more; model_match waits for the model
+     - steps 4.69 to 6.91 mV, span 80.4 mV or more (fs_hot); model_match waits for the model
    * - R6
      - A follower pole at four times the unity-gain frequency leaves a closed-loop pair with
        damping 0.37 that a probe at FB does not show.
@@ -70,14 +74,15 @@ finding with the test or run that now covers it. Figures are schematic, from
      - minor
      - The follower and enhancer are sized for the larger gate capacitance.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 83.5 deg
+     - phase margin at G 67.4 deg at ss_cold and 10 mA
    * - R8
      - Kind models judges no layout, so the locked configuration alone never checks the drawn
        core.
      - minor
      - A second configuration of kind analog judges the drawn core.
-     - both configurations in CI once the core is drawn
-     - not built yet (listed in signoff/pending)
+     - both configurations in CI
+     - ``signoff/nelvo_core.toml`` passes DRC, LVS, extraction and one row on each block, and
+       catches the layout fault
    * - C1
      - The buffer gets half its planned current at ss_cold, so the pole at G misses 25 MHz and
        the margin at G falls to about 36 deg at 10 mA.
@@ -87,4 +92,65 @@ finding with the test or run that now covers it. Figures are schematic, from
        1.5 uA rather than 1 uA. A scaled replica pull-up, the suggested fix, was built and then
        removed, because it lowered A at ss_cold by 59 mV and was not needed.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 83.5 deg at ss_cold and 10 mA
+     - phase margin at G 67.4 deg at ss_cold and 10 mA
+   * - C2
+     - At fs, 85 C, 1.95 V and 0.5 mA the gate drive could not turn the pass off far enough: the
+       output read 1.448 V, the trim at 27 C could not correct it, and the step from there
+       undershot by 198 mV.
+     - serious
+     - A light-load sense (two unit sources less IADP/2) makes the pull-up strong at light load,
+       32 uA, and lets it fall to 10 uA above about 4 mA; it also feeds a shunt at SNS that keeps
+       the enhancer's mirror off at light load. fs_hot is a locked corner.
+     - regulation, accuracy, undershoot and settling at fs_hot; minload bench at every corner
+     - 1.4075 V at fs_hot and 0.5 mA; accuracy 1.3908 to 1.4173 V at fs_hot (30 samples,
+       ``signoff sim signoff/nelvo.toml trim --corner fs_hot``); undershoot 110.9 mV; lowest load
+       in band 0.44 mA at fs_hot, 0.18 mA at ff_hot, none needed at the other three corners
+   * - C3
+     - At sf, -20 C, 1.65 V, passives low and 10 mA the output read 1.3688 V with A at 0.098 V.
+     - serious
+     - The same pull-up, at 10 uA at full load, and a 5 um follower keep the follower's drop
+       small, so A stays up. sf_cold is a locked corner.
+     - regulation and accuracy at sf_cold; block_buf (A for 10 mA at least 0.15 V)
+     - 1.3910 V at sf_cold and 10 mA; A 0.174 V for 10 mA (block_buf); accuracy at sf_cold in the
+       README
+   * - C4
+     - The start-up injectors acted only while a capacitor held START low, so on ramps of 1 ms or
+       longer the core left the zero-current state only through leakage.
+     - serious
+     - START compares the core's current in two unit sources with a static sink of 0.39 to
+       0.55 uA, so it falls whenever the core carries no current, on any ramp.
+     - ``scripts/bias_startup.py`` (the bias block at 1 us to 100 ms ramps, a 20 us dip to 0.9 V and
+       the held zero-current state, five corners, outside CI); startup row
+     - every case starts at every corner, within 5.6 us on a 1 us ramp (doc/bias.rst); the
+       regulator is in band 100 us after a 10 us ramp at every corner
+   * - C5
+     - Mismatch of the IADP/2 mirrors spreads the shift from 0.5 to 10 mA beyond its ±3 mV budget.
+     - minor
+     - Not changed; the accuracy row judges the result over mismatch at all five corners.
+     - accuracy, 30 samples at five corners; dc with 300 samples at ff_hot and fs_hot, outside CI
+     - see the table in doc/crossings.rst
+   * - C6
+     - Overshoots were not reported.
+     - minor
+     - Quoted in the README: the falling edge of the step and the peak during the start-up
+       ramp. G is not held at VIN until the bias runs.
+     - step bench (overshoot_mv); startup bench (peak_light_v, peak_heavy_v)
+     - falling edge 101.9 mV at ss_cold, 54.2 to 63.8 mV at the other corners; peak during the
+       10 us ramp 1.417 V (fs_hot, 0.5 mA). The 1 us ramp and the brown-out of the whole
+       regulator were not rerun.
+   * - C7
+     - Bench figures were ambiguous, and a failed measure kept its old value.
+     - minor
+     - The step bench prints rise_settle_mv and fall_settle_mv, the loop bench pm_fb_deg and
+       pm_g_deg, besides the rows' names; the startup bench's two runs measure under different
+       names, so a missed event leaves a name undefined and voids the run.
+     - the benches themselves
+     - as printed in every run
+   * - C8
+     - Light-load stability is thin below the specified load.
+     - minor
+     - The minimum load is stated: 0.5 mA. The minload bench gives the lowest load that stays in
+       the regulation band at each corner.
+     - minload bench (no row; the phase margin row holds at 0.5 mA)
+     - 0.44 mA at fs_hot, 0.18 mA at ff_hot, 0 at tt, ss_cold and sf_cold; at no load the output
+       reaches 1.94 V at ff_hot and 1.95 V at fs_hot

@@ -130,10 +130,12 @@ The accuracy row of the specification runs the procedure on the transistor circu
    * - ``SIGNOFF_SEED``
      - Draws VREF uniformly within 0.600 V ±3%. An empty seed (a run without a mismatch sample) gives 0.600 V.
 
-The testbench feeds VIN through 0.1 Ohm, VREF through 20 kOhm and each TRIM pin through 1 kOhm from a source at 0 V or at VIN. VOUT carries 1 nF and a DC current sink. The bench makes two ngspice runs from the same netlist and seed, so both see the same mismatch draw.
+The testbench feeds VIN through 0.1 Ohm, VREF through 20 kOhm and each TRIM pin through 1 kOhm from a source at 0 V or at VIN. VOUT carries 1 nF and a DC current sink. Every ngspice run of the bench uses the same netlist and seed, so all see the same mismatch draw.
 
-1. The first run takes the operating point at all 32 codes at 27 C, 1.80 V and 5 mA, and the meter serves the procedure's readings from that table.
-2. The second run takes the chosen code at the trim condition again, then at VIN 1.65, 1.80 and 1.95 V, -20, 27 and 85 C, and 0.5 and 10 mA. The repeated point must agree with the first run within 0.1 mV, which confirms that the mismatch draw is the same.
+1. The reading runs take operating points at 27 C, 1.80 V and 5 mA. The first reads codes 16 and 17. The procedure then runs against the readings so far, and when it asks for a code not yet read, the next run reads that code and the two codes on each side of it, and the procedure starts again from its first reading. It is deterministic, so it repeats its earlier reads from the table. Two runs, seven codes, were enough in every sample run so far; a procedure still asking for new codes after six runs stops the bench with an error.
+2. The last run takes the chosen code at the trim condition again, then at VIN 1.65, 1.80 and 1.95 V, -20, 27 and 85 C, and 0.5 and 10 mA. The repeated point must agree with the reading run within 0.1 mV, which confirms that the mismatch draw is the same.
+
+No operating point of this circuit converges by direct iteration from zero, so every run sets ``.options noopiter`` and each ``op`` goes straight to gmin stepping; the results agree with the default to 0.1 nV, and an ``op`` costs about 1.5 s. Reading only the codes that the procedure asks for, rather than all 32, halves the bench's time.
 
 Temperature is changed inside a run with ``option temp`` before each ``op``. Every point clears the plots before its ``op``, so a failed point prints no value rather than an earlier one.
 

@@ -18,6 +18,10 @@ CL vout 0 1n
 VLC lc 0 0
 GL vout 0 lc 0 1m
 
+* no operating point of this circuit converges by direct iteration from zero,
+* so each one goes straight to gmin stepping
+.options noopiter
+
 * lowest load at or above which the output stays within 1.379 to 1.421 V,
 * in steps of 20 uA from no load; 0 when it is in band at no load
 .control

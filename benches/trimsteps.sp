@@ -20,6 +20,10 @@ xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
 CL vout 0 1n
 IL vout 0 0.5m
 
+* no operating point of this circuit converges by direct iteration from zero,
+* so each one goes straight to gmin stepping
+.options noopiter
+
 .control
 set num_threads=1
 save v(vout) v(vsup)

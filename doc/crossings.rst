@@ -47,7 +47,7 @@ ask. The minimum-load runs at ff_1v65_hot, ss_1v95_cold and ss_hot were repeated
      - 1.3990 V, 1.52 uA
    * - ss_hot: ss, 1.65 V, 85 C, passives high
      - 1.3993, 1.3995 V
-     - SSHOT
+     - 0
      - 66.2, 85.2, 0.50 mV
      - 58.7, 83.4 deg
      - 44.3 dB

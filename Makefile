@@ -25,8 +25,14 @@ test: pytest layout signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# both configurations side by side, each into its own log, printed whole when both end
 signoff: $(VENV)/ready layout
-	signoff run $(CORE); core=$$?; signoff run $(CONFIG); whole=$$?; test $$core -eq 0 && test $$whole -eq 0
+	@mkdir -p build
+	@signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) > build/signoff_nelvo.log 2>&1 & whole=$$!; \
+	wait $$core; core_status=$$?; wait $$whole; whole_status=$$?; \
+	cat build/signoff_core.log build/signoff_nelvo.log; \
+	test $$core_status -eq 0 && test $$whole_status -eq 0
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

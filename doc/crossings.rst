@@ -101,10 +101,44 @@ ff_1v65_hot; its row is set at tt only, where it is 68.4 uA.
 Mismatch of the load shift
 --------------------------
 
-The shift of the output from 0.5 to 10 mA over 300 mismatch samples, from
+The shift of the output from 0.5 to 10 mA over 300 mismatch samples, at code 16 with the nominal
+reference, from
 
 ::
 
-   signoff sim signoff/nelvo.toml dc --corner CORNER --samples 300 -j 2
+   signoff sim signoff/nelvo.toml dc --corner CORNER --samples 300 -j 2 --out OUT
+   scripts/load_shift.py OUT CORNER
 
-MCTABLE
+.. list-table:: Load shift, VOUT(10 mA) - VOUT(0.5 mA), 300 samples
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+     - Untrimmed output, both loads
+   * - ff_hot
+     - -0.6 mV
+     - -16.0 mV
+     - +19.8 mV
+     - -0.46 mV
+     - 5.60 mV
+     - 1.3639 to 1.4396 V
+   * - fs_hot
+     - -9.0 mV
+     - -26.4 mV
+     - +10.1 mV
+     - -9.00 mV
+     - 5.64 mV
+     - 1.3754 to 1.4460 V
+
+The first circuit gave -5.7 to +16.4 mV with a sigma of 4.6 mV at ff_hot (schematic). The spread
+comes from the mirrors that add IADP/2 to each folding sink: their mismatch is an input offset
+that grows with the load, which the trim at 5 mA cannot remove. With the drawn core it is wider,
+and at fs_hot the amplifier's low gain at light load adds a nominal -9.0 mV. Both lie far outside
+the error budget's ±3 mV for the load. The accuracy row, 30 samples at each corner, is met
+(1.3842 to 1.4173 V over the five corners), but a part in the tail of this spread can leave the
+±21 mV band after trim; the larger mirror devices or the smaller share of IADP into the sinks that
+the review proposed are not built. The miss is listed in ``signoff/pending`` as ``load_budget``.

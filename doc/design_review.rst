@@ -111,8 +111,8 @@ named.
      - The same pull-up, at 10 uA at full load, and a 5 um follower keep the follower's drop
        small, so A stays up. sf_cold is a locked corner.
      - regulation and accuracy at sf_cold; block_buf (A for 10 mA at least 0.15 V)
-     - 1.3910 V at sf_cold and 10 mA; A 0.174 V for 10 mA (block_buf); accuracy at sf_cold in the
-       README
+     - 1.3910 V at sf_cold and 10 mA; A 0.174 V for 10 mA (block_buf); accuracy 1.3842 to
+       1.4141 V at sf_cold (30 samples, ``signoff sim signoff/nelvo.toml trim --corner sf_cold``)
    * - C4
      - The start-up injectors acted only while a capacitor held START low, so on ramps of 1 ms or
        longer the core left the zero-current state only through leakage.
@@ -126,9 +126,11 @@ named.
    * - C5
      - Mismatch of the IADP/2 mirrors spreads the shift from 0.5 to 10 mA beyond its ±3 mV budget.
      - minor
-     - Not changed; the accuracy row judges the result over mismatch at all five corners.
+     - Not changed: the review's larger mirror devices are not built. The accuracy row judges the
+       result over 30 mismatch samples at all five corners.
      - accuracy, 30 samples at five corners; dc with 300 samples at ff_hot and fs_hot, outside CI
-     - see the table in doc/crossings.rst
+     - shift -16.0 to +19.8 mV at ff_hot and -26.4 to +10.1 mV at fs_hot, sigma 5.6 mV at both
+       (doc/crossings.rst); outside the budget, listed in ``signoff/pending`` as load_budget
    * - C6
      - Overshoots were not reported.
      - minor

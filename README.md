@@ -66,7 +66,7 @@ over the corners is given, with the corner where it falls.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | regulation at midscale, 0.5 and 10 mA | 1.379 to 1.421 V | 1.3910 to 1.4075 V | sf_cold 10 mA, fs_hot 0.5 mA |
-| accuracy after one trim at 27 C, 30 mismatch samples | 1.379 to 1.421 V | ACCURACY | ACCWHERE |
+| accuracy after one trim at 27 C, 30 mismatch samples | 1.379 to 1.421 V | 1.3842 to 1.4173 V | sf_cold, fs_hot |
 | undershoot, 0.5 to 10 mA in 1 us into 1 nF | 150 mV | 110.9 mV | fs_hot |
 | settling from 2 us after either edge | 14 mV | 2.66 mV | fs_hot, falling edge |
 | phase margin at 0.5 and 10 mA, probes at FB and at G | 50 deg | 50.5 deg | ss_cold, 0.5 mA, probe at G |

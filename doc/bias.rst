@@ -164,7 +164,7 @@ Temperature and supply
      - 2.406
      - 2.815
 
-Iu therefore spans 1.51 to 2.82 uA over process and temperature. A ``dc`` sweep of VIN from 1.65 to 1.95 V moves it by 1.6 %/V at tt, 2.1 %/V at ss_cold and 1.4 %/V at ff_hot. At the crossings outside the three corners the operating point gives Iu of 1.99 uA (ss, 85 C), 2.11 uA (ff, -20 C), 2.80 uA (ff, 85 C, 1.65 V), 2.14 uA (ss, -20 C, passives low) and 1.99 uA (ff, 85 C, passives high), and every device except XPRC keeps at least 71 mV of saturation margin there.
+Iu therefore spans 1.51 to 2.82 uA over process and temperature. At the skewed corners it is 2.12 uA (sf_cold) and 2.06 uA (fs_hot), from the start-up runs below. A ``dc`` sweep of VIN from 1.65 to 1.95 V moves it by 1.6 %/V at tt, 2.1 %/V at ss_cold and 1.4 %/V at ff_hot. At the crossings outside the three corners the operating point gives Iu of 1.99 uA (ss, 85 C), 2.11 uA (ff, -20 C), 2.80 uA (ff, 85 C, 1.65 V), 2.14 uA (ss, -20 C, passives low) and 1.99 uA (ff, 85 C, passives high), and every device except XPRC keeps at least 71 mV of saturation margin there.
 
 An AC run from VIN to the unit currents gives 1.4 %/V (source) and 1.6 %/V (sink) at 10 kHz at tt, 2.1 and 2.4 %/V at ss_cold, and 1.0 and 1.2 %/V at ff_hot. If the 0.5 pF on PBIAS and PCAS is returned to VSS instead, the gate must be charged through the diode as VIN moves, and the figure rises to 5.2 to 9.6 %/V at 10 kHz.
 

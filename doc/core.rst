@@ -103,14 +103,16 @@ Pass device and adaptive bias
 -----------------------------
 
 The pass array is twenty pfet_01v8_lvt devices of 80 um by 0.35 um (16 fingers each), 1600 um in
-all, bulk at VIN. At ss_cold, 1.65 V and 10 mA it runs with 0.248 V across it and its gate at
-0.845 V, at the edge of triode (margin 8 mV). A replica of 2 um, 1:800 of the array, shares gate and
-source and delivers IADP: 1.8 to 2.1 uA at 0.5 mA and 18 to 20 uA at 10 mA. At 0.5 mA the pass
-runs at gm/ID 13.5 to 16.6, and at 10 mA at 5.5 to 6.4.
+all, bulk at VIN. At ss_cold, 1.65 V and 10 mA it runs with 0.247 V across it and its gate at
+0.845 V, at the edge of triode (margin 6 mV; 29 mV at sf_cold). A replica of 2 um, 1:800 of the
+array by width, shares gate and source and delivers IADP: 1.8 to 2.1 uA at 0.5 mA and 17.7 to
+20.9 uA at 10 mA. At 0.5 mA the pass runs at gm/ID 13.2 to 16.8, and at 10 mA at 5.2 to 6.7
+(schematic, ``scripts/oppoint.py``, five corners).
 
 The adaptive tail makes the unity-gain frequency follow the output pole. At 0.5 mA the loop crosses
-at 0.38 to 0.46 MHz, below the output pole gm(pass)/1 nF, and at 10 mA at 0.99 to 1.29 MHz, which
-holds the supply rejection at 10 kHz at 47.5 dB or more (loop and psr benches).
+at 0.20 to 0.49 MHz, below the output pole gm(pass)/1 nF, and at 10 mA at 0.90 to 1.23 MHz, which
+holds the supply rejection at 10 kHz at 43.5 dB or more (loop and psr benches, extracted core, five
+corners; the lowest figures at fs_hot).
 
 Wire loads
 ----------

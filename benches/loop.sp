@@ -2,16 +2,7 @@ nelvo loop gain by two tian probes
 .include cells/nelvo_core.spice
 
 * the leaf blocks are wired as in nelvo, with a probe at the ladder tap and one at the pass gate
-VS vsup 0 {vdd}
-RS vsup vin 0.1
-VR vrefs 0 0.6
-RR vrefs vref 20k
-VT4 t4s 0 {vdd}
-RT4 t4s t4 1k
-RT3 t3 0 1k
-RT2 t2 0 1k
-RT1 t1 0 1k
-RT0 t0 0 1k
+.include benches/sources.sp
 xbias vin 0 pbias pcas nbias ncas nelvo_bias
 xea vin 0 vref fbin a vout iadp pbias pcas nbias ncas nelvo_ea
 xbuf vin 0 a gdrive sns na iadp pbias nbias nelvo_buf

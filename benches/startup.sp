@@ -2,22 +2,18 @@ nelvo start-up from a 10 us supply ramp
 .include cells/nelvo_core.spice
 .include cells/nelvo.spice
 
-VS vsup 0 pwl(0 0 10u {vdd})
-RS vsup vin 0.1
-VR vrefs 0 pwl(0 0 10u 0.6)
-RR vrefs vref 20k
-RT4 vsup t4 1k
-RT3 t3 0 1k
-RT2 t2 0 1k
-RT1 t1 0 1k
-RT0 t0 0 1k
+.include benches/sources.sp
 xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
 CL vout 0 1n
 RL vout 0 2.8k
 
+* supply and reference ramp from zero in 10 us, the trim pins with the supply;
 * resistive loads of 0.5 and 10 mA at 1.4 V, every node starting from zero
 .control
 set num_threads=1
+let high = @vs[dc]
+alter @vs[pwl] = [ 0 0 10u $&high ]
+alter @vr[pwl] = [ 0 0 10u 0.6 ]
 save v(vout) @m.xdut.xbias.xpl.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 110u uic
 meas tran vout_light find v(vout) at=110u

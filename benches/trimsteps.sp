@@ -2,20 +2,7 @@ nelvo trim steps and span at both ends of the reference spread
 .include cells/nelvo_core.spice
 .include cells/nelvo.spice
 
-VS vsup 0 {vdd}
-RS vsup vin 0.1
-VR vrefs 0 0.582
-RR vrefs vref 20k
-VT4 t4s 0 0
-VT3 t3s 0 0
-VT2 t2s 0 0
-VT1 t1s 0 0
-VT0 t0s 0 0
-RT4 t4s t4 1k
-RT3 t3s t3 1k
-RT2 t2s t2 1k
-RT1 t1s t1 1k
-RT0 t0s t0 1k
+.include benches/sources.sp
 xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
 CL vout 0 1n
 IL vout 0 0.5m
@@ -26,12 +13,7 @@ IL vout 0 0.5m
 
 .control
 set num_threads=1
-save v(vout) v(vsup)
-op
-let level = v(vsup)
-setplot const
-let high = op1.level
-destroy op1
+save v(vout)
 let reference = vector(2)
 let reference[0] = 0.582
 let reference[1] = 0.618
@@ -51,16 +33,11 @@ while side < 2
     let rest = rest - 4*bit2
     let bit1 = floor(rest/2)
     let bit0 = rest - 2*bit1
-    let level = bit4*high
-    alter VT4 dc = $&level
-    let level = bit3*high
-    alter VT3 dc = $&level
-    let level = bit2*high
-    alter VT2 dc = $&level
-    let level = bit1*high
-    alter VT1 dc = $&level
-    let level = bit0*high
-    alter VT0 dc = $&level
+    alter @et4[gain] = $&bit4
+    alter @et3[gain] = $&bit3
+    alter @et2[gain] = $&bit2
+    alter @et1[gain] = $&bit1
+    alter @et0[gain] = $&bit0
     op
     let output[code] = v(vout)
     destroy

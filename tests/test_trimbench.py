@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from nelvo import trimbench
-from nelvo.trimbench import BenchError, Point, deck, draw_reference, log_failures, main, parse, trim_levels
+from nelvo.harness import BenchError
+from nelvo.trimbench import draw_reference, main
 
 BETA_MID = 0.6 / 1.4
 DBETA = 0.0018
@@ -22,21 +23,22 @@ class FakeSimulator:
         self.runs = []
         self.points = {}
 
-    def vout(self, vref, state):
-        vin = state["vsupply"]
-        code = sum(1 << bit for bit in range(5) if state[f"vtrim{bit}"] > vin / 2)
-        self.points[self.runs[-1]].append((code, vin, state["temp"], state["iload"]))
-        ideal = (vref + self.offset) / (BETA_MID - (code - 16) * DBETA)
-        return ideal + 0.002 * (vin - 1.8) - 0.3 * (state["iload"] - 0.005) + 1e-5 * (state["temp"] - 27)
+    def vout(self, state):
+        vin = state["VS"]
+        code = sum(1 << bit for bit in range(5) if state[f"et{bit}"] == 1)
+        self.points[self.runs[-1]].append((code, vin, state["temp"], state["IL"]))
+        ideal = (state["VR"] + self.offset) / (BETA_MID - (code - 16) * DBETA)
+        return ideal + 0.002 * (vin - 1.8) - 0.3 * (state["IL"] - 0.005) + 1e-5 * (state["temp"] - 27)
 
     def __call__(self, text, folder, name):
         self.runs.append(name)
         self.points[name] = []
-        vref = float(re.search(r"(?m)^vreference reference 0 dc (\S+)$", text)[1])
         state = {}
         out = ["Circuit: nelvo trim bench"]
         for line in text.splitlines():
             if match := re.fullmatch(r"alter (\w+) dc=(\S+)", line):
+                state[match[1]] = float(match[2])
+            elif match := re.fullmatch(r"alter @(et\d)\[gain\]=(\S+)", line):
                 state[match[1]] = float(match[2])
             elif match := re.fullmatch(r"option temp=(\S+)", line):
                 state["temp"] = float(match[1])
@@ -48,7 +50,7 @@ class FakeSimulator:
                 if isinstance(fault, str):
                     out.append(f"v(vout) = {fault}")
                 else:
-                    out.append(f"v(vout) = {self.vout(vref, state) + fault:.10e}")
+                    out.append(f"v(vout) = {self.vout(state) + fault:.10e}")
         return "\n".join(out) + "\n"
 
 
@@ -87,129 +89,6 @@ def test_reference_without_sample():
 def test_reference_bad_seed(seed):
     with pytest.raises(BenchError):
         draw_reference(seed)
-
-
-# deck
-
-def test_trim_levels():
-    assert trim_levels(5, 1.8) == [(4, 0.0), (3, 0.0), (2, 1.8), (1, 0.0), (0, 1.8)]
-    assert trim_levels(16, 1.65) == [(4, 1.65), (3, 0.0), (2, 0.0), (1, 0.0), (0, 0.0)]
-    for code in (-1, 32):
-        with pytest.raises(BenchError):
-            trim_levels(code, 1.8)
-
-
-def test_deck():
-    points = [Point(16, 1.8, 27.0, 0.005), Point(3, 1.65, -20.0, 0.0005)]
-    text = deck("/a/header.spice", "/a/cells.spice", 0.6012345, points)
-    lines = text.splitlines()
-    assert lines[0] == "nelvo trim bench"
-    assert lines[1:3] == ['.include "/a/header.spice"', '.include "/a/cells.spice"']
-    assert "xdut vin 0 vout vref trim4 trim3 trim2 trim1 trim0 nelvo" in lines
-    for line in ("rsupply supply vin 0.1", "rreference reference vref 20k", "cload vout 0 1n",
-                 "vreference reference 0 dc 0.601235", "set num_threads=1"):
-        assert line in lines
-    assert sum(line.endswith(" 1k") for line in lines) == 5
-    assert lines.count("op") == 2 and lines.count("destroy all") == 2
-    second = lines[lines.index("echo nelvo_point 0"):]
-    for line in ("alter vsupply dc=1.65", "alter vtrim1 dc=1.65", "alter vtrim0 dc=1.65", "alter vtrim4 dc=0",
-                 "alter iload dc=0.0005", "option temp=-20"):
-        assert line in second
-    assert lines[-2:] == [".endc", ".end"]
-
-
-# ngspice output
-
-GOOD = """Circuit: nelvo trim bench
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-nelvo_point 0
-v(vout) = 1.4012345678e+00
-nelvo_point 1
-v(vout) = 1.3950000000e+00
-"""
-
-
-def test_parse():
-    assert parse(GOOD, 2) == [1.4012345678, 1.395]
-
-
-@pytest.mark.parametrize("value", ["1.40x", "nan", "", "1.4e", "*****", "1e999", "1,4"])
-def test_parse_garbled(value):
-    with pytest.raises(BenchError, match="garbled"):
-        parse(GOOD.replace("1.3950000000e+00", value), 2)
-
-
-def test_parse_missing_value():
-    with pytest.raises(BenchError, match="point 1 of 2"):
-        parse(GOOD.replace("v(vout) = 1.3950000000e+00\n", ""), 2)
-
-
-def test_parse_missing_point():
-    with pytest.raises(BenchError, match="point 2 of 3"):
-        parse(GOOD, 3)
-
-
-def test_parse_stray_value():
-    with pytest.raises(BenchError, match="outside a point"):
-        parse(GOOD + "v(vout) = 1.4e+00\n", 2)
-
-
-def test_parse_repeated_point():
-    with pytest.raises(BenchError, match="twice"):
-        parse(GOOD + "nelvo_point 1\nv(vout) = 1.4e+00\n", 2)
-
-
-@pytest.mark.parametrize("line", [
-    "DC solution failed -",
-    "Note: Transient op started",
-    "Warning: source stepping failed",
-    "op simulation(s) aborted",
-    "Warning from checkvalid: vector vout is not available or has zero length.",
-    "Error: Could not find include file cells.spice",
-    "doAnalyses: OP:  Timestep too small; trouble with node \"c\"",
-])
-def test_log_failure(line):
-    assert log_failures(GOOD + line + "\n") == [line]
-
-
-def test_log_clean():
-    notes = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-             "Note: Starting true gmin stepping\noption SCALE: Scale is set to 1e-06 for instance and model parameters\n")
-    assert log_failures(GOOD + notes) == []
-
-
-# ngspice runs
-
-def fake_ngspice(folder, script):
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-
-
-def test_run_ngspice(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path / "bin", f"cat <<'EOF'\n{GOOD}EOF\n")
-    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
-    assert parse(trimbench.run_ngspice("deck\n", tmp_path, "codes"), 2) == [1.4012345678, 1.395]
-    assert (tmp_path / "codes.sp").read_text() == "deck\n"
-    assert (tmp_path / "codes.log").read_text() == GOOD
-
-
-@pytest.mark.parametrize("script", [
-    f"cat <<'EOF'\n{GOOD}EOF\nexit 1\n",
-    f"cat <<'EOF'\n{GOOD}EOF\necho 'Note: Transient op started' >&2\n",
-])
-def test_run_ngspice_failed(tmp_path, monkeypatch, script):
-    fake_ngspice(tmp_path / "bin", script)
-    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(BenchError):
-        trimbench.run_ngspice("deck\n", tmp_path, "codes")
-
-
-def test_run_without_ngspice(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(BenchError, match="not on PATH"):
-        trimbench.run_ngspice("deck\n", tmp_path, "codes")
 
 
 # whole bench

@@ -1,0 +1,229 @@
+"""Harness of the command benches: settings, decks, ngspice runs, figures.
+
+The trim, model and yield benches simulate the regulator through the netlist
+that signoff hands them, with the common sources of every bench
+(benches/sources.sp), and read one output voltage for each operating point.
+"""
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ROOT / "benches" / "sources.sp"
+
+# the levels above the leaf cells, which the sign-off netlist leaves out
+UPPER_CELLS = (ROOT / "cells" / "nelvo_core.spice", ROOT / "cells" / "nelvo.spice")
+
+REFERENCE_V = 0.600
+LOAD_CAP = "1n"
+CODES = range(0, 32)
+TRIM_BITS = (4, 3, 2, 1, 0)
+
+NGSPICE_MINUTES = 20
+MARKER = "nelvo_point"
+
+_MARK_LINE = re.compile(rf"{MARKER} (\d+)")
+_VALUE_LINE = re.compile(r"v\(vout\)\s*=\s*(\S*)")
+_FIGURE_LINE = re.compile(r"([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
+_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+_FAILURE = re.compile(
+    r"\berror\b|aborted|transient op|source stepping failed|timestep too small|dc solution failed|"
+    r"not available|singular|no such|undefined|unable to open|can't open|could not|checkvalid",
+    re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Setup:
+    header: Path
+    netlist: Path
+    upper: tuple
+    folder: Path
+    seed: str
+    corner: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Point:
+    code: int
+    vin: float
+    temp: float
+    load: float
+    vref: float = REFERENCE_V
+
+
+def settings(environ):
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SEED")
+    missing = [name for name in names if name not in environ]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    files = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = Path(environ[name]).resolve()
+        if not environ[name] or not path.is_file():
+            raise BenchError(f"{name} names no file: {environ[name]!r}")
+        files.append(path)
+    for path in UPPER_CELLS + (SOURCES,):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    if not environ["SIGNOFF_DIR"]:
+        raise BenchError("SIGNOFF_DIR is empty")
+    folder = Path(environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return Setup(files[0], files[1], UPPER_CELLS, folder, environ["SIGNOFF_SEED"],
+                 environ.get("SIGNOFF_CORNER", ""), _number(environ, "SIGNOFF_VDD", 1.8),
+                 _number(environ, "SIGNOFF_TEMP", 27.0))
+
+
+def _number(environ, name, default):
+    text = environ.get(name, "")
+    if text == "":
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} {text!r} is not a number")
+    return value
+
+
+def trim_gains(code):
+    if code not in CODES:
+        raise BenchError(f"trim code {code} is outside {CODES.start} to {CODES.stop - 1}")
+    return [(bit, code >> bit & 1) for bit in TRIM_BITS]
+
+
+def netlist(setup, title, load="dc 0.5m", header=None):
+    """The regulator with the common sources, the tile's 1 nF and a current load."""
+    return [
+        title,
+        f'.include "{header or setup.header}"',
+        f'.include "{setup.netlist}"',
+        *(f'.include "{path}"' for path in setup.upper),
+        f'.include "{SOURCES}"',
+        "",
+        "xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo",
+        f"CL vout 0 {LOAD_CAP}",
+        f"IL vout 0 {load}",
+        "",
+        "* the direct iteration from zero never converges in this circuit, so every op",
+        "* starts with gmin stepping",
+        ".options noopiter",
+        "",
+    ]
+
+
+def op_lines(points):
+    """Control lines that read v(vout) at each point, one marker before each.
+
+    Every point clears the plots first, so a failed op prints no value rather
+    than the one before it.
+    """
+    lines = []
+    for index, point in enumerate(points):
+        lines.append(f"alter VS dc={point.vin:g}")
+        lines.append(f"alter VR dc={point.vref:.6f}")
+        lines += [f"alter @et{bit}[gain]={gain}" for bit, gain in trim_gains(point.code)]
+        lines += [
+            f"alter IL dc={point.load:g}",
+            f"option temp={point.temp:g}",
+            "destroy all",
+            "op",
+            f"echo {MARKER} {index}",
+            "print v(vout)",
+        ]
+    return lines
+
+
+def op_deck(setup, title, points):
+    lines = netlist(setup, title)
+    lines += [".control", "set num_threads=1", "set numdgt=10", "save vout"]
+    lines += op_lines(points)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_points(text, count):
+    """v(vout) of each marked point; a missing, repeated or garbled value is an error."""
+    values = {}
+    current = None
+    for line in text.splitlines():
+        line = line.strip()
+        mark = _MARK_LINE.fullmatch(line)
+        if mark:
+            current = int(mark[1])
+            if current in values or current >= count:
+                raise BenchError(f"ngspice printed point {current} twice or out of order")
+            values[current] = None
+            continue
+        value = _VALUE_LINE.fullmatch(line)
+        if value:
+            if current is None:
+                raise BenchError(f"v(vout) printed outside a point: {line!r}")
+            values[current] = _finite(value[1], f"v(vout) at point {current}", line)
+            current = None
+    missing = [index for index in range(count) if values.get(index) is None]
+    if missing:
+        raise BenchError(f"no v(vout) for point {', '.join(map(str, missing))} of {count}")
+    return [values[index] for index in range(count)]
+
+
+def parse_figures(text, names):
+    """The last value printed as 'name = number' for each name; every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = _FIGURE_LINE.fullmatch(line.strip())
+        if match and match[1] in names:
+            found[match[1]] = _finite(match[2], match[1], line)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def _finite(text, what, line):
+    if not _NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+        raise BenchError(f"garbled {what}: {line.strip()!r}")
+    return float(text)
+
+
+def log_failures(text):
+    return [line.strip() for line in text.splitlines() if _FAILURE.search(line)]
+
+
+def run_ngspice(text, folder, name):
+    """Run one deck in the folder; its log is kept beside it."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise BenchError("ngspice is not on PATH")
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run([program, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              errors="replace", timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice run {name} took over {NGSPICE_MINUTES} minutes") from None
+    (Path(folder) / f"{name}.log").write_text(done.stdout)
+    (Path(folder) / f"{name}.err").write_text(done.stderr)
+    failures = log_failures(done.stdout + "\n" + done.stderr)
+    if failures:
+        raise BenchError(f"ngspice run {name} failed: {failures[0]} (see {Path(folder) / name}.log and .err)")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice run {name} exited with code {done.returncode} (see {Path(folder) / name}.err)")
+    return done.stdout
+
+
+def measure(simulate, setup, points, name, title="nelvo operating points"):
+    """v(vout) at each point, from one ngspice run."""
+    text = simulate(op_deck(setup, title, points), setup.folder, name)
+    return parse_points(text, len(points))

@@ -1,0 +1,160 @@
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from nelvo import harness
+from nelvo.harness import BenchError, Point, log_failures, op_deck, parse_figures, parse_points, trim_gains
+
+# deck
+
+def test_trim_gains():
+    assert trim_gains(5) == [(4, 0), (3, 0), (2, 1), (1, 0), (0, 1)]
+    assert trim_gains(16) == [(4, 1), (3, 0), (2, 0), (1, 0), (0, 0)]
+    for code in (-1, 32):
+        with pytest.raises(BenchError):
+            trim_gains(code)
+
+
+@pytest.fixture
+def setup(tmp_path):
+    return harness.Setup(Path("/a/header.spice"), Path("/a/cells.spice"), harness.UPPER_CELLS, tmp_path,
+                         "", "tt", 1.8, 27.0)
+
+
+def test_deck(setup):
+    points = [Point(16, 1.8, 27.0, 0.005), Point(3, 1.65, -20.0, 0.0005, 0.6012345)]
+    lines = op_deck(setup, "nelvo trim bench", points).splitlines()
+    assert lines[0] == "nelvo trim bench"
+    assert lines[1:3] == ['.include "/a/header.spice"', '.include "/a/cells.spice"']
+    assert f'.include "{harness.SOURCES}"' in lines
+    for path in harness.UPPER_CELLS:
+        assert f'.include "{path}"' in lines
+    for line in ("xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo", "CL vout 0 1n", "set num_threads=1", ".options noopiter"):
+        assert line in lines
+    assert lines.count("op") == 2 and lines.count("destroy all") == 2
+    first = lines[:lines.index("echo nelvo_point 0")]
+    for line in ("alter VS dc=1.8", "alter VR dc=0.600000", "alter @et4[gain]=1", "alter @et0[gain]=0",
+                 "alter IL dc=0.005", "option temp=27"):
+        assert line in first
+    second = lines[lines.index("echo nelvo_point 0"):]
+    for line in ("alter VS dc=1.65", "alter VR dc=0.601235", "alter @et1[gain]=1", "alter @et0[gain]=1",
+                 "alter @et4[gain]=0", "alter IL dc=0.0005", "option temp=-20"):
+        assert line in second
+    assert lines[-2:] == [".endc", ".end"]
+
+
+def test_sources_file():
+    # the names that the decks alter stand in the common sources
+    text = harness.SOURCES.read_text()
+    for name in ("VS vsup 0 {vdd}", "VR vrefs 0 0.6", "RS vsup vin 0.1", "RR vrefs vref 20k"):
+        assert name in text
+    for bit in range(5):
+        assert f"ET{bit} t{bit}s 0 vsup 0 " in text
+        assert f"RT{bit} t{bit}s t{bit} 1k" in text
+
+
+# ngspice output
+
+GOOD = """Circuit: nelvo trim bench
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+nelvo_point 0
+v(vout) = 1.4012345678e+00
+nelvo_point 1
+v(vout) = 1.3950000000e+00
+"""
+
+
+def test_parse_points():
+    assert parse_points(GOOD, 2) == [1.4012345678, 1.395]
+
+
+@pytest.mark.parametrize("value", ["1.40x", "nan", "", "1.4e", "*****", "1e999", "1,4"])
+def test_parse_garbled(value):
+    with pytest.raises(BenchError, match="garbled"):
+        parse_points(GOOD.replace("1.3950000000e+00", value), 2)
+
+
+def test_parse_missing_value():
+    with pytest.raises(BenchError, match="point 1 of 2"):
+        parse_points(GOOD.replace("v(vout) = 1.3950000000e+00\n", ""), 2)
+
+
+def test_parse_missing_point():
+    with pytest.raises(BenchError, match="point 2 of 3"):
+        parse_points(GOOD, 3)
+
+
+def test_parse_stray_value():
+    with pytest.raises(BenchError, match="outside a point"):
+        parse_points(GOOD + "v(vout) = 1.4e+00\n", 2)
+
+
+def test_parse_repeated_point():
+    with pytest.raises(BenchError, match="twice"):
+        parse_points(GOOD + "nelvo_point 1\nv(vout) = 1.4e+00\n", 2)
+
+
+@pytest.mark.parametrize("line", [
+    "DC solution failed -",
+    "Note: Transient op started",
+    "Warning: source stepping failed",
+    "op simulation(s) aborted",
+    "Warning from checkvalid: vector vout is not available or has zero length.",
+    "Error: Could not find include file cells.spice",
+    "doAnalyses: OP:  Timestep too small; trouble with node \"c\"",
+])
+def test_log_failure(line):
+    assert log_failures(GOOD + line + "\n") == [line]
+
+
+def test_log_clean():
+    notes = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\noption SCALE: Scale is set to 1e-06 for instance and model parameters\n")
+    assert log_failures(GOOD + notes) == []
+
+
+# ngspice runs
+
+def fake_ngspice(folder, script):
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+
+
+def test_run_ngspice(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", f"cat <<'EOF'\n{GOOD}EOF\n")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert parse_points(harness.run_ngspice("deck\n", tmp_path, "codes"), 2) == [1.4012345678, 1.395]
+    assert (tmp_path / "codes.sp").read_text() == "deck\n"
+    assert (tmp_path / "codes.log").read_text() == GOOD
+
+
+@pytest.mark.parametrize("script", [
+    f"cat <<'EOF'\n{GOOD}EOF\nexit 1\n",
+    f"cat <<'EOF'\n{GOOD}EOF\necho 'Note: Transient op started' >&2\n",
+])
+def test_run_ngspice_failed(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path / "bin", script)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError):
+        harness.run_ngspice("deck\n", tmp_path, "codes")
+
+
+def test_run_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="not on PATH"):
+        harness.run_ngspice("deck\n", tmp_path, "codes")
+
+
+
+
+def test_figures():
+    text = "gain_db = 52.5\nnoise = 3e-9\ngain_db = 53.0\nother = x\n"
+    assert parse_figures(text, ["gain_db", "noise"]) == {"gain_db": 53.0, "noise": 3e-9}
+    with pytest.raises(BenchError, match="no missing"):
+        parse_figures(text, ["gain_db", "missing"])
+    with pytest.raises(BenchError, match="garbled"):
+        parse_figures("gain_db = nan\n", ["gain_db"])

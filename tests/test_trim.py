@@ -1,5 +1,6 @@
+import importlib.util
 import itertools
-import math
+from pathlib import Path
 
 import pytest
 
@@ -7,6 +8,7 @@ from nelvo.trim import ACCEPT_V, TARGET_V, TrimError, trim
 
 BETA_MID = 0.6 / 1.4
 DBETA = 0.0018
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 class BetaLaw:
@@ -25,31 +27,93 @@ class BetaLaw:
         return self.vout(code) + self.errors.get(code, 0.0)
 
 
-def law_for(fraction):
-    # reference that puts 1.400 V at this fractional code under the beta law
-    return BetaLaw(TARGET_V * (BETA_MID - (fraction - 16) * DBETA))
+class Table:
+    # readings of one case file: blank is no reading, text that is no number is passed on as text
+    def __init__(self, path):
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+        self.expect = lines[0].split()[1:]
+        self.readings = {}
+        for line in lines[1:]:
+            code, _, text = line.partition(" ")
+            self.readings[int(code)] = self._value(text.strip())
+        assert sorted(self.readings) == list(range(32)), path
+        self.asked = []
+
+    @staticmethod
+    def _value(text):
+        if text == "":
+            return None
+        try:
+            return float(text)
+        except ValueError:
+            return text
+
+    def read(self, code):
+        assert code in range(32), code
+        self.asked.append(code)
+        return self.readings[code]
 
 
-# exact readings
+def cases(kind):
+    found = sorted(path for path in CASES.glob("*.txt") if Table(path).expect[0] == kind)
+    assert found, kind
+    return [pytest.param(path, id=path.stem) for path in found]
 
-@pytest.mark.parametrize("vref, offset, code", [
-    (0.600, 0.0, 16),
-    (0.582, 0.0, 23),
-    (0.618, 0.0, 9),
-    (0.600, 0.010, 12),
-    (0.609, -0.004, 14),
-    (0.590, 0.0025, 19),
-])
-def test_known_code(vref, offset, code):
-    meter = BetaLaw(vref, offset)
+
+# cases from files
+
+@pytest.mark.parametrize("path", cases("code"))
+def test_known_code(path):
+    meter = Table(path)
+    code = int(meter.expect[1])
     result = trim(meter)
     assert result.code == code
     assert result.accepted and result.reason == ""
-    assert result.vout_v == pytest.approx(meter.vout(code), abs=1e-12)
-    assert abs(result.error_v) < 3.4e-3
-    assert {code - 1, code, code + 1} <= set(result.readings)
+    assert result.vout_v == meter.readings[code]
+    assert abs(result.error_v) <= ACCEPT_V
+    assert code == min(range(32), key=lambda k: abs(meter.readings[k] - TARGET_V))
     assert len(meter.asked) == len(set(meter.asked))
 
+
+@pytest.mark.parametrize("path", cases("error"))
+def test_unusable(path):
+    meter = Table(path)
+    with pytest.raises(TrimError, match=" ".join(meter.expect[1:])):
+        trim(meter)
+
+
+@pytest.mark.parametrize("path", cases("rejected"))
+def test_rejected(path):
+    meter = Table(path)
+    how, _, code = meter.expect[1:]
+    result = trim(meter)
+    assert not result.accepted
+    assert result.code == int(code)
+    assert result.vout_v == meter.readings[int(code)]
+    assert ("clipped" in result.reason) == (how == "clipped")
+    assert abs(result.error_v) > ACCEPT_V or how == "clipped"
+
+
+def test_review_case():
+    # the one-step solve lands on code 5, and the long baseline brings it back
+    meter = Table(CASES / "review_plus_minus_1mv.txt")
+    result = trim(meter)
+    assert meter.asked[2] == 5
+    assert result.code == 9 and result.accepted
+
+
+def test_case_files_current(tmp_path):
+    # the committed files are exactly what the generator writes
+    spec = importlib.util.spec_from_file_location("generate", CASES / "generate.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.main(tmp_path)
+    written = {path.name: path.read_text() for path in tmp_path.glob("*.txt")}
+    committed = {path.name: path.read_text() for path in CASES.glob("*.txt")}
+    assert written == committed
+
+
+# meters
 
 def test_callable_meter():
     meter = BetaLaw(0.582)
@@ -61,27 +125,7 @@ def test_meter_without_read():
         trim(object())
 
 
-@pytest.mark.parametrize("fraction, code", [(20.5005, 20), (20.503, 21)])
-def test_near_half_step(fraction, code):
-    # Just above code 20.5 the rounded solve gives 21, yet VOUT of code 20 is
-    # still nearer 1.400 V, because 1/VOUT and not VOUT is straight in the code.
-    meter = law_for(fraction)
-    result = trim(meter)
-    assert result.code == code
-    assert result.code == min(range(32), key=lambda k: abs(meter.vout(k) - TARGET_V))
-    assert {20, 21} <= set(meter.asked)
-
-
-# reading error
-
-def test_review_case():
-    meter = BetaLaw(0.618, errors={16: 0.001, 17: -0.001})
-    result = trim(meter)
-    assert meter.asked[2] == 5
-    assert result.code == 9
-    assert result.accepted
-    assert abs(result.error_v) <= ACCEPT_V
-
+# reading error on every pattern
 
 class FirstSolveError(BetaLaw):
     def __init__(self, vref, offset, pattern):
@@ -103,75 +147,3 @@ def test_one_millivolt_errors(vref, offset):
         result = trim(meter)
         assert result.accepted, pattern
         assert abs(meter.vout(result.code) - TARGET_V) <= ACCEPT_V, pattern
-
-
-# step checks
-
-def test_swapped_sign():
-    with pytest.raises(TrimError, match="sign"):
-        trim(BetaLaw(0.600, dbeta=-DBETA))
-
-
-@pytest.mark.parametrize("scale", [2.0, 0.5])
-def test_step_scaled(scale):
-    with pytest.raises(TrimError, match="outside"):
-        trim(BetaLaw(0.600, dbeta=scale * DBETA))
-
-
-def test_long_baseline_sign():
-    # codes away from the first step fall instead of rising
-    meter = BetaLaw(0.582)
-    meter.errors = {code: -0.060 for code in range(18, 32)}
-    with pytest.raises(TrimError, match="sign"):
-        trim(meter)
-
-
-# unusable readings
-
-@pytest.mark.parametrize("bad, message", [
-    (None, "no reading"),
-    ("1.4", "not a number"),
-    (float("nan"), "not a number"),
-    (float("inf"), "not a number"),
-    (True, "not a number"),
-    (0.0, "outside"),
-    (1.8, "outside"),
-    (-1.4, "outside"),
-    (1.199, "outside"),
-    (1.601, "outside"),
-])
-@pytest.mark.parametrize("where", ["midscale", "first step", "later"])
-def test_unusable_reading(bad, message, where):
-    meter = BetaLaw(0.582)
-    codes = {"midscale": {16}, "first step": {17}, "later": set(range(32)) - {16, 17}}[where]
-
-    def read(code):
-        volts = meter.read(code)
-        return bad if code in codes else volts
-
-    with pytest.raises(TrimError, match=message):
-        trim(read)
-
-
-# rejected parts
-
-@pytest.mark.parametrize("source, code", [(0.65, 0), (0.55, 31)])
-def test_clipped(source, code):
-    meter = BetaLaw(source)
-    result = trim(meter)
-    assert not result.accepted
-    assert "clipped" in result.reason
-    assert result.code == code
-    assert result.vout_v == pytest.approx(meter.vout(code), abs=1e-12)
-
-
-def test_far_reading_rejected():
-    # ladder fault: codes 12 and below read 10 mV low, so no code comes near
-    meter = BetaLaw(0.612)
-    meter.errors = {code: -0.010 for code in range(13)}
-    result = trim(meter)
-    assert not result.accepted
-    assert "clipped" not in result.reason
-    assert result.code == 12
-    assert abs(result.error_v) > ACCEPT_V
-    assert math.isclose(result.error_v, meter.vout(12) - 0.010 - TARGET_V, abs_tol=1e-12)

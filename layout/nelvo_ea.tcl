@@ -143,13 +143,13 @@ set y_tap_a 47.3
 
 # left channel trunks
 set x_supply 0.6
-set x_pd 1.4
+set x_adapt 1.4
 set x_tail 2.2
 set x_f1 3.0
 set x_f2 3.8
 
 # right channel trunks
-set x_x1 32.2
+set x_mirror 32.2
 set x_a 33.0
 
 # row a: mirror load and its cascodes
@@ -217,13 +217,13 @@ track ml [expr {$y_a + 1.5}] {1 7} [sx ml 1] [sx mk1 2]
 track mk1 [expr {$y_a + 1.5}] {0 2} [sx mk1 0] [sx mk1 2]
 track ml [expr {$y_a + 0.5}] {3 5} [sx ml 3] [sx mk2 2]
 track mk2 [expr {$y_a + 0.5}] {0 2} [sx mk2 0] [sx mk2 2]
-track mk1 [expr {$y_a - 0.5}] {1} $x_jog $x_x1
+track mk1 [expr {$y_a - 0.5}] {1} $x_jog $x_mirror
 track mk2 [expr {$y_a - 1.5}] {1} [sx mk2 1] $x_a
 via $x_jog [expr {$y_a - 0.5}]
-via $x_x1 [expr {$y_a - 0.5}]
+via $x_mirror [expr {$y_a - 0.5}]
 via $x_a [expr {$y_a - 1.5}]
 
-# x1: mirror gates down the jog
+# mirror: mirror gates down the jog
 strap ml bottom 0 7
 set y_x1_strap [pad_y ml bottom]
 paint_box metal1 [sx ml 7] [expr {$y_x1_strap - 0.115}] [expr {$x_jog + 0.15}] [expr {$y_x1_strap + 0.115}]
@@ -253,13 +253,13 @@ foreach i {6 8} {
     via [sx ma $i] $y_tap_b
 }
 
-# pd: diode strap on the bottom, out to the left trunk
+# adapt: diode strap on the bottom, out to the left trunk
 strap ma bottom 0 7
 diode ma bottom 1
 diode ma bottom 3
 via [pad_x ma 0] [pad_y ma bottom] h
-hwire [pad_y ma bottom] $x_pd [pad_x ma 0]
-via $x_pd [pad_y ma bottom]
+hwire [pad_y ma bottom] $x_adapt [pad_x ma 0]
+via $x_adapt [pad_y ma bottom]
 
 # row c wiring
 track mi [expr {$y_c + 1.4}] {0 1 3 5 7 9 10} $x_tail [sx mi 10]
@@ -301,8 +301,8 @@ pin NBIAS metal2 0 [expr {[pad_y ms top] - 0.15}] 0.5 [expr {[pad_y ms top] + 0.
 track ms [expr {$y_d + 1.72}] {0 4} $x_f1 [sx mc1 4] 0.28
 track mc1 [expr {$y_d + 1.72}] {0 2 4} $x_f1 [sx mc1 4] 0.28
 via $x_f1 [expr {$y_d + 1.72}]
-track mc1 [expr {$y_d + 1.28}] {1 3} [sx mc1 1] $x_x1 0.28
-via $x_x1 [expr {$y_d + 1.28}]
+track mc1 [expr {$y_d + 1.28}] {1 3} [sx mc1 1] $x_mirror 0.28
+via $x_mirror [expr {$y_d + 1.28}]
 track ms [expr {$y_d - 1.28}] {2} $x_f2 [sx mc2 4] 0.28
 track mc2 [expr {$y_d - 1.28}] {0 2 4} $x_f2 [sx mc2 4] 0.28
 via $x_f2 [expr {$y_d - 1.28}]
@@ -320,7 +320,7 @@ via [pad_x mc1 1] $y_d
 hwire $y_d 0 [pad_x mc1 1]
 pin NCAS metal2 0 [expr {$y_d - 0.15}] 0.5 [expr {$y_d + 0.15}]
 
-vwire metal1 $x_x1 [expr {$y_d + 1.28}] [expr {$y_a - 0.5}]
+vwire metal1 $x_mirror [expr {$y_d + 1.28}] [expr {$y_a - 0.5}]
 vwire metal1 $x_a [expr {$y_d - 1.72}] [expr {$y_a - 1.5}]
 
 # row e wiring
@@ -337,8 +337,8 @@ track mas [expr {$y_e + 2.4}] {0 4} $x_f1 [sx mas 4]
 via $x_f1 [expr {$y_e + 2.4}]
 track mas [expr {$y_e + 0.8}] {2} $x_f2 [sx mas 2]
 via $x_f2 [expr {$y_e + 0.8}]
-track mn [expr {$y_e - 0.8}] {5 7} $x_pd [sx mn 7]
-via $x_pd [expr {$y_e - 0.8}]
+track mn [expr {$y_e - 0.8}] {5 7} $x_adapt [sx mn 7]
+via $x_adapt [expr {$y_e - 0.8}]
 track mas [expr {$y_e - 2.4}] {1 3} [sx mas 1] [sx mn 8]
 track mn [expr {$y_e - 2.4}] {0 2 4 6 8} [sx mas 1] [sx mn 8]
 foreach x [list [sx mas 1] [sx mn 0] [sx mn 4] [sx mn 8]] {
@@ -348,7 +348,7 @@ foreach x [list [sx mas 1] [sx mn 0] [sx mn 4] [sx mn 8]] {
 
 vwire metal1 $x_f1 [expr {$y_e + 2.4}] $y_c
 vwire metal1 $x_f2 [expr {$y_e + 0.8}] [expr {$y_c - 1.4}]
-vwire metal1 $x_pd [expr {$y_e - 0.8}] [pad_y ma bottom]
+vwire metal1 $x_adapt [expr {$y_e - 0.8}] [pad_y ma bottom]
 
 pin VIN metal2 0 [expr {$y_tap_a - 0.2}] 0.5 [expr {$y_tap_a + 0.2}]
 pin VSS metal2 0 [expr {$y_tap_e - 0.2}] 0.5 [expr {$y_tap_e + 0.2}]

@@ -1,14 +1,13 @@
 Design review
 =============
 
-Each finding below is a case that broke, or would have broken, the regulator, with its severity,
-the fix now in the design and the test or run that covers it. R1 to R8 were found in the plan
-before any circuit existed, C1 in a second reading of the plan, and C2 to C8 in the first circuit,
-run outside CI at the kit's skewed corners. Figures are those of the drawn and extracted core at
-the five corners tt, ss_cold, ff_hot, sf_cold and fs_hot, from
-``scripts/crossings.py --config signoff/nelvo.toml --out build/corners --corners tt ss_cold ff_hot
-sf_cold fs_hot`` (each bench once at each corner through ``signoff sim``), unless another run is
-named.
+The regulator is built around eight findings on the architecture (R1 to R8) and eight on the
+circuit at the kit's skewed corners (C1 to C8). Each is a case that breaks, or would break, the
+regulator. The table gives its severity, the fix in the design, the test or run that covers it and
+the figure that run gives. Figures are those of the drawn and extracted core at the five corners
+tt, ss_cold, ff_hot, sf_cold and fs_hot, from ``scripts/crossings.py --config signoff/nelvo.toml
+--out build/corners --corners tt ss_cold ff_hot sf_cold fs_hot`` (each bench once at each corner
+through ``signoff sim``), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +85,10 @@ named.
    * - C1
      - The buffer gets half its planned current at ss_cold, so the pole at G misses 25 MHz and
        the margin at G falls to about 36 deg at 10 mA.
-     - serious as stated
-     - Already handled. The enhancer's shunt raises the follower current to
-       (I(pull-up) + 4 I(shunt))/5, 10.9 uA at ss_cold and 10 mA, and the unit current there is
-       1.5 uA rather than 1 uA. A scaled replica pull-up, the suggested fix, was built and then
-       removed, because it lowered A at ss_cold by 59 mV and was not needed.
+     - serious
+     - The enhancer's shunt raises the follower current to (I(pull-up) + 4 I(shunt))/5, 10.9 uA
+       at ss_cold and 10 mA, and the unit current there is 1.5 uA rather than 1 uA. A scaled
+       replica pull-up is not used, because it lowers A at ss_cold by 59 mV.
      - loop bench with the probe at G, ss_cold, 10 mA
      - phase margin at G 67.4 deg at ss_cold and 10 mA
    * - C2
@@ -126,13 +124,13 @@ named.
    * - C5
      - Mismatch of the IADP/2 mirrors spreads the shift from 0.5 to 10 mA beyond its ±3 mV budget.
      - minor
-     - Not changed: the review's larger mirror devices are not built. The accuracy row judges the
-       result over 30 mismatch samples at all five corners.
+     - The mirrors keep their size. The accuracy row judges the result over 30 mismatch samples
+       at all five corners.
      - accuracy, 30 samples at five corners; dc with 300 samples at ff_hot and fs_hot, outside CI
      - shift -16.0 to +19.8 mV at ff_hot and -26.4 to +10.1 mV at fs_hot, sigma 5.6 mV at both
        (doc/crossings.rst); outside the budget, listed in ``signoff/pending`` as load_budget
    * - C6
-     - Overshoots were not reported.
+     - Overshoots are not reported.
      - minor
      - Quoted in the README: the falling edge of the step and the peak during the start-up
        ramp. G is not held at VIN until the bias runs.
@@ -141,7 +139,7 @@ named.
        10 us ramp 1.417 V (fs_hot, 0.5 mA). The 1 us ramp and the brown-out of the whole
        regulator were not rerun.
    * - C7
-     - Bench figures were ambiguous, and a failed measure kept its old value.
+     - Bench figures are ambiguous, and a failed measure keeps its old value.
      - minor
      - The step bench prints rise_settle_mv and fall_settle_mv, the loop bench pm_fb_deg and
        pm_g_deg, besides the rows' names; the startup bench's two runs measure under different

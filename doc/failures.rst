@@ -23,7 +23,8 @@ Amplifier transconductance lost in triode sinks
 -----------------------------------------------
 
 In an early scratch run with a stand-in bias, the loop at 10 mA crossed at 0.4 MHz instead of the
-expected 2 MHz, and the loop gain at 10 kHz was only 32 dB. The folding sinks were drawn as W=1 L=2 devices at 2 uA, in strong inversion with a
+expected 2 MHz, and the loop gain at 10 kHz was only 32 dB. The folding sinks were drawn as W=1 L=2
+devices at 2 uA, in strong inversion with a
 saturation voltage near 0.25 V, and they sat at 0.14 V in triode. Their low output resistance took
 most of the input pair's signal current. The NMOS unit device became W=4 L=2 (gm/ID 17 to 21), and
 the adaptive-bias mirrors were widened to keep them in weak inversion. The crossing at 10 mA is now
@@ -36,7 +37,8 @@ The first cells used nf=2 devices where the bias unit was drawn with one finger 
 The kit selects its model by finger width under ``ngbehavior=hsa``, so the same gate voltage gave
 20 % (tt) to 75 % (ss) more current per micron in the narrower fingers, and the cascode voltages no
 longer fitted. Every consumer of PBIAS, PCAS, NBIAS and NCAS now repeats the unit device's finger
-width. Without ``hsa`` one such bin fails BSIM4's parameter check outright, so every run must set it.
+width. Without ``hsa`` one such bin fails BSIM4's parameter check outright, so every run must set
+it.
 
 Load regulation spread by mismatch of the adaptive mirrors
 -----------------------------------------------------------

@@ -1,7 +1,10 @@
 Production trim
 ===============
 
-Nelvo's output is set by a 5-bit code on TRIM[4:0], which selects the tap of the feedback ladder that drives the amplifier's FB input. Code 16 is midscale and a higher code gives a higher VOUT. The procedure finds, once per part at 27 C, 1.80 V and 5 mA, the code whose output lies nearest 1.400 V, and it rejects a part that cannot be brought within 4.5 mV of it.
+Nelvo's output is set by a 5-bit code on TRIM[4:0], which selects the tap of the feedback ladder
+that drives the amplifier's FB input. Code 16 is midscale and a higher code gives a higher VOUT. The
+procedure finds, once per part at 27 C, 1.80 V and 5 mA, the code whose output lies nearest 1.400 V,
+and it rejects a part that cannot be brought within 4.5 mV of it.
 
 Trim law
 --------
@@ -13,24 +16,36 @@ The ladder ratio at code k is
    \beta(k) = \beta_{mid} - (k - 16)\,\Delta\beta, \qquad
    V_{OUT}(k) = \frac{V_{REF} + V_{os}}{\beta(k)}
 
-where one step of :math:`\Delta\beta` is one unit resistor of the trim section. The step is 6.0 mV at midscale and grows from 5.3 mV at code 0 to 6.8 mV at code 31. Because :math:`1/V_{OUT}` is a straight line in k, two readings at codes a and b give the code for a target :math:`V_T` exactly, whatever the reference and offset are:
+where one step of :math:`\Delta\beta` is one unit resistor of the trim section. The step is 6.0 mV
+at midscale and grows from 5.3 mV at code 0 to 6.8 mV at code 31. Because :math:`1/V_{OUT}` is a
+straight line in k, two readings at codes a and b give the code for a target :math:`V_T` exactly,
+whatever the reference and offset are:
 
 .. math::
 
    k = a + \left(\frac{1}{V_T} - \frac{1}{V_a}\right) \frac{b - a}{1/V_b - 1/V_a}
 
-The result is rounded to the nearest integer. A straight line in VOUT would be off by up to 7 mV at the ends of the range, so it is not used.
+The result is rounded to the nearest integer. A straight line in VOUT would be off by up to 7 mV at
+the ends of the range, so it is not used.
 
 Procedure
 ---------
 
 1. Read VOUT at code 16 and at code 17. The step between them must be positive and plausible.
 2. Solve the law from codes 16 and 17 for the first code k1, clamped to 0 to 31.
-3. Unless k1 is 16, read k1, check the average step from code 16 to k1, and solve again from codes 16 and k1 for k2. When k1 is 16, k2 is 16.
-4. Clamp k2 to 0 to 31, read that code and both of its neighbours, and keep the code whose reading lies nearest 1.400 V. A tie goes to the clamped code itself.
-5. Accept the part unless k2 had to be clamped or the kept reading lies more than 4.5 mV from 1.400 V.
+3. Unless k1 is 16, read k1, check the average step from code 16 to k1, and solve again from codes
+   16 and k1 for k2. When k1 is 16, k2 is 16.
+4. Clamp k2 to 0 to 31, read that code and both of its neighbours, and keep the code whose reading
+   lies nearest 1.400 V. A tie goes to the clamped code itself.
+5. Accept the part unless k2 had to be clamped or the kept reading lies more than 4.5 mV from 1.400
+   V.
 
-Every code is read once, so a part takes at most six readings. The second solve is needed because a single step carries the error of two readings into every code of the solve. With VREF at 0.618 V, no offset, and readings 1 mV high at code 16 and 1 mV low at code 17, the first step reads 4.1 mV and the first solve lands on code 5. The reading at code 5 lies eleven steps away, so 2 mV of reading error moves the slope by at most 3%, and the second solve lands on code 9, 0.8 mV above 1.400 V (Design review, finding R4).
+Every code is read once, so a part takes at most six readings. The second solve is needed because a
+single step carries the error of two readings into every code of the solve. With VREF at 0.618 V, no
+offset, and readings 1 mV high at code 16 and 1 mV low at code 17, the first step reads 4.1 mV and
+the first solve lands on code 5. The reading at code 5 lies eleven steps away, so 2 mV of reading
+error moves the slope by at most 3%, and the second solve lands on code 9, 0.8 mV above 1.400 V
+(Design review, finding R4).
 
 Limits
 ------
@@ -44,21 +59,30 @@ Limits
      - Reason
    * - Reading
      - 1.20 to 1.60 V
-     - Every code lies between 1.27 and 1.54 V over the ±3% spread of the reference, and the margin covers the amplifier offset. A reading beyond comes from a part that does not regulate or from a bad contact.
+     - Every code lies between 1.27 and 1.54 V over the ±3% spread of the reference, and the margin
+       covers the amplifier offset. A reading beyond comes from a part that does not regulate or
+       from a bad contact.
    * - Step, first and averaged
      - 3.5 to 8.5 mV
-     - A step is 5.3 to 6.8 mV and moves by 3% with the reference. Two readings with up to 1 mV of error each widen the first step to 3.8 to 8.2 mV, while a halved or doubled step falls outside.
+     - A step is 5.3 to 6.8 mV and moves by 3% with the reference. Two readings with up to 1 mV of
+       error each widen the first step to 3.8 to 8.2 mV, while a halved or doubled step falls
+       outside.
    * - Accepted reading
      - 1.400 V ±4.5 mV
-     - Half of the largest step, at most 6.9 mV, plus 1 mV of reading error. The rest of the specification's ±21 mV is left for temperature, supply and load.
+     - Half of the largest step, at most 6.9 mV, plus 1 mV of reading error. The rest of the
+       specification's ±21 mV is left for temperature, supply and load.
    * - Code
      - 0 to 31
-     - A solve beyond the range means the reference and offset lie outside what the ladder can correct.
+     - A solve beyond the range means the reference and offset lie outside what the ladder can
+       correct.
 
 Meter interface
 ---------------
 
-The procedure reads through a meter, which is either a callable or an object with a ``read(code)`` method. It is called with an integer code from 0 to 31 and returns VOUT in volts with that code applied. The same procedure therefore drives a tester, the transistor bench below, or the Verilog-A model.
+The procedure reads through a meter, which is either a callable or an object with a ``read(code)``
+method. It is called with an integer code from 0 to 31 and returns VOUT in volts with that code
+applied. The same procedure therefore drives a tester, the transistor bench below, or the Verilog-A
+model.
 
 Results
 -------
@@ -87,7 +111,8 @@ Results
 Error cases
 -----------
 
-A rejected part is an ordinary result. A reading that cannot be used stops the procedure with ``TrimError``, because no code chosen from it could be trusted.
+A rejected part is an ordinary result. A reading that cannot be used stops the procedure with
+``TrimError``, because no code chosen from it could be trusted.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +138,9 @@ A rejected part is an ordinary result. A reading that cannot be used stops the p
 Trim bench
 ----------
 
-The accuracy row of the specification runs the procedure on the transistor circuit. The sign-off tool runs ``python3 -m nelvo.trimbench`` from the repository root once for each corner and mismatch sample, with the environment variables below.
+The accuracy row of the specification runs the procedure on the transistor circuit. The sign-off
+tool runs ``python3 -m nelvo.trimbench`` from the repository root once for each corner and mismatch
+sample, with the environment variables below.
 
 .. list-table::
    :header-rows: 1
@@ -128,16 +155,30 @@ The accuracy row of the specification runs the procedure on the transistor circu
    * - ``SIGNOFF_DIR``
      - Work folder for the decks, the ngspice logs and ``trim.txt``
    * - ``SIGNOFF_SEED``
-     - Draws VREF uniformly within 0.600 V ±3%. An empty seed (a run without a mismatch sample) gives 0.600 V.
+     - Draws VREF uniformly within 0.600 V ±3%. An empty seed (a run without a mismatch sample)
+       gives 0.600 V.
 
-The testbench feeds VIN through 0.1 Ohm, VREF through 20 kOhm and each TRIM pin through 1 kOhm from a source at 0 V or at VIN. VOUT carries 1 nF and a DC current sink. Every ngspice run of the bench uses the same netlist and seed, so all see the same mismatch draw.
+The testbench feeds VIN through 0.1 Ohm, VREF through 20 kOhm and each TRIM pin through 1 kOhm from
+a source at 0 V or at VIN. VOUT carries 1 nF and a DC current sink. Every ngspice run of the bench
+uses the same netlist and seed, so all see the same mismatch draw.
 
-1. The reading runs take operating points at 27 C, 1.80 V and 5 mA. The first reads codes 16 and 17. The procedure then runs against the readings so far, and when it asks for a code not yet read, the next run reads that code and the two codes on each side of it, and the procedure starts again from its first reading. It is deterministic, so it repeats its earlier reads from the table. Two runs, seven codes, were enough in every sample run so far; a procedure still asking for new codes after six runs stops the bench with an error.
-2. The last run takes the chosen code at the trim condition again, then at VIN 1.65, 1.80 and 1.95 V, -20, 27 and 85 C, and 0.5 and 10 mA. The repeated point must agree with the reading run within 0.1 mV, which confirms that the mismatch draw is the same.
+1. The reading runs take operating points at 27 C, 1.80 V and 5 mA. The first reads codes 16 and 17.
+   The procedure then runs against the readings so far, and when it asks for a code not yet read,
+   the next run reads that code and the two codes on each side of it, and the procedure starts again
+   from its first reading. It is deterministic, so it repeats its earlier reads from the table. Two
+   runs, seven codes, were enough in every sample run so far; a procedure still asking for new codes
+   after six runs stops the bench with an error.
+2. The last run takes the chosen code at the trim condition again, then at VIN 1.65, 1.80 and 1.95
+   V, -20, 27 and 85 C, and 0.5 and 10 mA. The repeated point must agree with the reading run within
+   0.1 mV, which confirms that the mismatch draw is the same.
 
-No operating point of this circuit converges by direct iteration from zero, so every run sets ``.options noopiter`` and each ``op`` goes straight to gmin stepping; the results agree with the default to 0.1 nV, and an ``op`` costs about 1.5 s. Reading only the codes that the procedure asks for, rather than all 32, halves the bench's time.
+No operating point of this circuit converges by direct iteration from zero, so every run sets
+``.options noopiter`` and each ``op`` goes straight to gmin stepping; the results agree with the
+default to 0.1 nV, and an ``op`` costs about 1.5 s. Reading only the codes that the procedure asks
+for, rather than all 32, halves the bench's time.
 
-Temperature is changed inside a run with ``option temp`` before each ``op``. Every point clears the plots before its ``op``, so a failed point prints no value rather than an earlier one.
+Temperature is changed inside a run with ``option temp`` before each ``op``. Every point clears the
+plots before its ``op``, so a failed point prints no value rather than an earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -154,4 +195,7 @@ Temperature is changed inside a run with ``option temp`` before each ``op``. Eve
    * - ``vout_v``
      - Eighteen lines, one for each condition of the second run
 
-A rejected part still prints its eighteen ``vout_v`` lines at the code it ended on, so the accuracy row shows the miss. The bench exits non-zero and prints no figure when a setting or file is missing, ngspice fails or exits non-zero, a value is missing or garbled, the log reports a failed or transient operating point, a reading is unusable, or the two runs disagree.
+A rejected part still prints its eighteen ``vout_v`` lines at the code it ended on, so the accuracy
+row shows the miss. The bench exits non-zero and prints no figure when a setting or file is missing,
+ngspice fails or exits non-zero, a value is missing or garbled, the log reports a failed or
+transient operating point, a reading is unusable, or the two runs disagree.

@@ -158,8 +158,10 @@ sample, with the environment variables below.
      - Draws VREF uniformly within 0.600 V ±3%. An empty seed (a run without a mismatch sample)
        gives 0.600 V.
 
-The testbench feeds VIN through 0.1 Ohm, VREF through 20 kOhm and each TRIM pin through 1 kOhm from
-a source at 0 V or at VIN. VOUT carries 1 nF and a DC current sink. Every ngspice run of the bench
+The testbench uses the common sources of every bench (``benches/sources.sp``): VIN through 0.1 Ohm,
+VREF through 20 kOhm and each TRIM pin through 1 kOhm from a source at 0 V or at VIN. VOUT carries
+1 nF and a DC current sink. The decks, the ngspice runs and the reading of their values are shared
+with the model and yield benches (``nelvo/harness.py``). Every ngspice run of the bench
 uses the same netlist and seed, so all see the same mismatch draw.
 
 1. The reading runs take operating points at 27 C, 1.80 V and 5 mA. The first reads codes 16 and 17.
@@ -188,6 +190,9 @@ plots before its ``op``, so a failed point prints no value rather than an earlie
      - Meaning
    * - ``vref_v``
      - The drawn reference
+   * - ``untrimmed_v``
+     - The reading at midscale scaled to the nominal 0.600 V reference, the part's output before
+       trim
    * - ``trim_code``
      - The code the part ends on
    * - ``trim accepted ...`` or ``trim rejected, ...``

@@ -145,8 +145,8 @@ def op_lines(points):
     return lines
 
 
-def op_deck(setup, title, points):
-    lines = netlist(setup, title)
+def op_deck(setup, title, points, header=None):
+    lines = netlist(setup, title, header=header)
     lines += [".control", "set num_threads=1", "set numdgt=10", "save vout"]
     lines += op_lines(points)
     lines += [".endc", ".end", ""]
@@ -223,7 +223,7 @@ def run_ngspice(text, folder, name):
     return done.stdout
 
 
-def measure(simulate, setup, points, name, title="nelvo operating points"):
+def measure(simulate, setup, points, name, title="nelvo operating points", header=None):
     """v(vout) at each point, from one ngspice run."""
-    text = simulate(op_deck(setup, title, points), setup.folder, name)
+    text = simulate(op_deck(setup, title, points, header), setup.folder, name)
     return parse_points(text, len(points))

@@ -94,6 +94,25 @@ at ff_hot and fs_hot it goes up to the supply. The first circuit's falling-edge 
 102 mV at ff_hot and 121 mV at ff with passives high; the drawn core gives 54.2 and 70.8 mV there,
 and ss_cold is now the worst corner at 101.9 mV.
 
+## Output before and after trim
+
+Before trim the output at midscale spreads with the amplifier's offset and the mismatch of the
+ladder and bias, and the reference adds its own ±3 % (±42 mV at the output). After one trim at
+27 C, 1.80 V and 5 mA the output stays within the band below over the whole supply, temperature
+and load range. Both columns come from the 30 mismatch samples of the accuracy row at each corner
+(`signoff run signoff/nelvo.toml` in CI, trim bench records at code 16 for the midscale output,
+scaled to the nominal 0.600 V reference, and its eighteen conditions for the output after trim).
+
+| Corner | Midscale before trim, nominal reference | Sigma before trim | After trim, reference ±3 % |
+|---|---|---|---|
+| tt | 1.3801 to 1.4191 V | 8.45 mV | 1.3886 to 1.4117 V |
+| ss_cold | 1.3796 to 1.4191 V | 8.60 mV | 1.3871 to 1.4129 V |
+| ff_hot | 1.3804 to 1.4192 V | 8.35 mV | 1.3885 to 1.4109 V |
+| sf_cold | 1.3790 to 1.4201 V | 8.90 mV | 1.3842 to 1.4141 V |
+| fs_hot | 1.3806 to 1.4183 V | 8.18 mV | 1.3908 to 1.4173 V |
+
+The trim bench prints the midscale figure as `untrimmed_v` in every sample.
+
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints. The
 crossings of the specification's ranges outside the five corners are in doc/crossings.rst.
 

@@ -100,8 +100,9 @@ Before trim the output at midscale spreads with the amplifier's offset and the m
 ladder and bias, and the reference adds its own ±3 % (±42 mV at the output). After one trim at
 27 C, 1.80 V and 5 mA the output stays within the band below over the whole supply, temperature
 and load range. Both columns come from the 30 mismatch samples of the accuracy row at each corner
-(`signoff run signoff/nelvo.toml` in CI, trim bench records at code 16 for the midscale output,
-scaled to the nominal 0.600 V reference, and its eighteen conditions for the output after trim).
+in the CI run of commit 2f4e5cb (`signoff run signoff/nelvo.toml`, same circuit as now): the trim
+bench's reading at code 16, scaled to the nominal 0.600 V reference, and its eighteen conditions
+after trim.
 
 | Corner | Midscale before trim, nominal reference | Sigma before trim | After trim, reference ±3 % |
 |---|---|---|---|

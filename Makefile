@@ -11,9 +11,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all test pytest signoff layout layout-png gmid ladder venv clean
+.PHONY: all test pytest signoff layout layout-png gmid ladder model venv clean
 
-all: $(VENV)/ready
+all: $(VENV)/ready model
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim/$$bench.log 2>&1 & \
@@ -26,7 +26,7 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # both configurations side by side, each into its own log, printed whole when both end
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout model
 	@mkdir -p build
 	@signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) > build/signoff_nelvo.log 2>&1 & whole=$$!; \
@@ -42,6 +42,14 @@ build/gds/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$@ not written, see build/layout/$*/magic.log"; exit 1; }
 
+model: build/model/nelvo.osdi
+
+build/model/nelvo.osdi: model/nelvo.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "$@ not written, see build/model/openvaf.log"; exit 1; }
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
 
@@ -50,6 +58,11 @@ gmid: $(VENV)/ready
 
 ladder: $(VENV)/ready
 	$(PYTHON) scripts/gen_ladder.py
+
+# JOBS bounds the signoff sim runs at a time, one ngspice each; the script's default is nproc
+.PHONY: datasheet
+datasheet: $(VENV)/ready
+	$(PYTHON) scripts/datasheet.py $(if $(JOBS),--jobs $(JOBS))
 
 venv: $(VENV)/ready
 

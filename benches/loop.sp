@@ -18,6 +18,7 @@ VPG gpass gdrive dc 0 ac 0
 IPG 0 gdrive dc 0 ac 0
 
 * tian: T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv from the voltage run, Ti from the current run
+* gain margin is read where the phase margin curve first falls through zero
 .control
 set num_threads=1
 op
@@ -38,6 +39,11 @@ meas ac ugf_fb when mag_fb=1 fall=1
 meas ac pm_fb find phase_fb when mag_fb=1 fall=1
 echo "pm_deg = $&pm_fb"
 echo "pm_fb_deg = $&pm_fb"
+meas ac f180_fb when phase_fb=0 fall=1
+meas ac t180_fb find mag_fb at=f180_fb
+let gm_fb = -20*log10(t180_fb)
+echo "gm_fb_db = $&gm_fb"
+wrdata loop_fb.dat mag_fb phase_fb
 
 alter @vpg[acmag] = 1
 ac dec 20 1k 1g
@@ -53,6 +59,11 @@ meas ac ugf_g when mag_g=1 fall=1
 meas ac pm_g find phase_g when mag_g=1 fall=1
 echo "pm_deg = $&pm_g"
 echo "pm_g_deg = $&pm_g"
+meas ac f180_g when phase_g=0 fall=1
+meas ac t180_g find mag_g at=f180_g
+let gm_g = -20*log10(t180_g)
+echo "gm_g_db = $&gm_g"
+wrdata loop_g.dat mag_g phase_g
 
 .endc
 .end

@@ -25,6 +25,7 @@ echo "bias_ua = $&bias_light"
 echo "vout_light_v = $&vout_light"
 echo "bias_light_ua = $&bias_light"
 echo "peak_light_v = $&peak_light"
+wrdata startup_light.dat v(vout)
 
 * names differ between the runs, so a measure that missed its event leaves its name
 * undefined and the echo below voids the run instead of printing the first run's value
@@ -39,5 +40,6 @@ echo "bias_ua = $&bias_heavy"
 echo "vout_heavy_v = $&vout_heavy"
 echo "bias_heavy_ua = $&bias_heavy"
 echo "peak_heavy_v = $&peak_heavy"
+wrdata startup_heavy.dat v(vout)
 .endc
 .end

@@ -12,6 +12,7 @@ IL vout 0 pwl(0 0.5m 5u 0.5m 6u 10m 16u 10m 17u 0.5m 27u 0.5m)
 set num_threads=1
 save v(vout)
 tran 2n 27u
+wrdata step.dat v(vout)
 meas tran before find v(vout) at=4.9u
 meas tran lowest min v(vout) from=5u to=16u
 meas tran high_final find v(vout) at=16u

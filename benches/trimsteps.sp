@@ -43,6 +43,9 @@ while side < 2
     destroy
     let code = code + 1
   end
+  let codes = vector(32)
+  setscale codes
+  wrdata trim_{$&vr}.dat output
   let code = 1
   while code < 32
     let step_mv = (output[code] - output[code - 1])*1e3

@@ -204,3 +204,63 @@ A rejected part still prints its eighteen ``vout_v`` lines at the code it ended 
 row shows the miss. The bench exits non-zero and prints no figure when a setting or file is missing,
 ngspice fails or exits non-zero, a value is missing or garbled, the log reports a failed or
 transient operating point, a reading is unusable, or the two runs disagree.
+
+Yield on the model
+------------------
+
+The yield bench (``nelvo/yieldbench.py``) runs the same procedure, through the same meter interface,
+on 500 parts made from the Verilog-A model at each corner. Each part differs from the corner's fitted
+model in its reference, its offset and its load shift, and each reading the procedure takes carries
+its own error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Quantity
+     - Draw
+   * - VREF
+     - Uniform within 0.600 V ±3 %
+   * - Offset
+     - The fitted offset plus a normal draw whose sigma is measured at the corner
+   * - Load shift
+     - The fitted rload plus a normal draw of the input-referred shift from 0.5 to 10 mA, sigma
+       measured at the corner
+   * - Reading error
+     - Uniform within ±1 mV, one value for each part and code
+   * - Draw seed
+     - Fixed (7), so every run draws the same 500 parts
+
+The sigmas are measured in the bench at its own corner on the transistor regulator, with the kit's
+mismatch models switched on. Thirty ngspice runs, each with its own fixed seed (1001 to 1030), take
+the output at midscale at 1.80 V, 27 C, 0.5 mA and 10 mA. The offset is the mean of the two
+readings times beta(16) less 0.600 V, and the load shift is their difference times beta(16), both
+referred to the amplifier's input. This offset therefore holds the amplifier's offset and the
+mismatch of the ladder, the bias and the pass replica together. Each sigma is taken at the upper end
+of its 90 % confidence interval from 30 samples, 1.21 times the sample's, and the two draws are
+independent.
+
+One model deck holds all 500 parts, each with its own reference source and a load of 5 mA, and a
+``dc`` sweep of the code on the trim pins reads every part at every code at the trim condition. The
+procedure then trims each part from that table, and a second deck sets each part to its code and
+takes it over 1.65, 1.80 and 1.95 V, -20, 27 and 85 C, and 0.5 and 10 mA. A part is inside when it
+was accepted and all eighteen outputs lie within 1.400 V ±21 mV. A rejected part, and a part on
+which the procedure stopped, counts as outside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Output
+     - Meaning
+   * - ``within_pct``
+     - Share of the 500 parts inside, the row trim_yield
+   * - ``rejected``
+     - Parts rejected or stopped
+   * - ``worst_error_mv``
+     - Largest distance from 1.400 V over the accepted parts and conditions
+   * - ``offset_sigma_mv``, ``load_shift_sigma_mv``
+     - The sigmas drawn from, input-referred
+
+The folder of each run keeps ``model.txt`` (the fitted parameters), ``mismatch.txt`` (the samples and
+sigmas) and ``yield.txt`` (every part, its code and its worst error).

@@ -1,0 +1,311 @@
+nelvo datasheet
+===============
+
+nelvo is a trimmed 1.40 V linear regulator hard macro on SKY130 (sky130A) for the core supply of an
+accelerator tile. It runs from a 1.65 to 1.95 V rail at -20 to 85 C, delivers 0.5 to 10 mA and has
+no capacitor of its own. The tile's 1 nF of on-chip decoupling is its only load capacitance. A
+PMOS-input folded-cascode amplifier with Miller compensation drives a 1600 um PMOS pass device
+through a source follower, and a current-mirror slew-rate enhancer sinks four times the follower's
+excess current from the pass gate during a load step. An adaptive bias raises the amplifier's
+current with the load. A 5-bit code on TRIM4 to TRIM0 selects the tap of the feedback ladder and
+corrects the reference and offset spread once, in production.
+
+Block diagram
+-------------
+
+::
+
+            VIN ──────────────┬──────────────────────────┬───────────────┐
+                              │                          │               │
+  VREF ──► nelvo_ea ── A ──► nelvo_buf ── G ──────► nelvo_pass ── VOUT ──┼──► tile (1 nF, 0.5..10 mA)
+             ▲    ▲           │ SNS        ▲              │              │
+             │    └── Cc ─────┼────────────┼──────────────┤              │
+             │                ▼            │              ▼              │
+             │            nelvo_sre ── sinks 4·I(SNS) from G  nelvo_ladder ◄── TRIM[4:0]
+             └──────────────────────── FB ◄───────────────┘
+  nelvo_bias ── PBIAS PCAS NBIAS NCAS ──► ea, buf, sre     nelvo_pass ── IADP (1:800 replica) ──► ea tail and sinks
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - VIN
+     - supply
+     - 1.65 to 1.95 V
+   * - VSS
+     - ground
+     - 0 V, the only substrate tie
+   * - VOUT
+     - output
+     - 1.400 V after trim, 0.5 to 10 mA, 1 nF of load capacitance
+   * - VREF
+     - input
+     - 0.600 V ±3 %, gate load only
+   * - TRIM4 to TRIM0
+     - input
+     - binary code, 0 V or VIN, 16 is midscale and a higher code gives a higher VOUT
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Supply VIN
+     - 1.65
+     - 1.95
+     - V
+   * - Temperature
+     - -20
+     - 85
+     - C
+   * - Load current
+     - 0.5
+     - 10
+     - mA
+   * - Load capacitance (the tile's decoupling)
+     - 1
+     - 1
+     - nF
+   * - Reference VREF
+     - 0.582
+     - 0.618
+     - V
+
+The reference is held constant over supply and temperature in every figure below. The ±21 mV of
+accuracy after trim therefore excludes the drift of a real bandgap, which the SoC must add.
+
+Every figure is taken at the five corners of the specification. Extracted means that the drawn core
+(nelvo_ea, nelvo_buf, nelvo_sre) is simulated as extracted from its layout, and the bias, pass
+array and ladder from their schematics with estimated wire loads.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.65 V
+     - -20 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.95 V
+     - 85 C
+     - low
+   * - sf_cold
+     - sf
+     - 1.65 V
+     - -20 C
+     - low
+   * - fs_hot
+     - fs
+     - 1.95 V
+     - 85 C
+     - high
+
+Electrical characteristics
+--------------------------
+
+The rows of the specification, each over the five corners on the extracted core, are judged by
+``signoff run signoff/nelvo.toml`` in CI and are listed with their worst figures in the README. The
+table below adds what published SKY130 regulators quote, measured here by ``make datasheet``
+(``scripts/datasheet.py``), which runs each bench through ``signoff sim`` at the five corners.
+
+.. include:: datasheet_figures.rst
+
+Supply rejection falls at the corners' own supplies where the pass device nears dropout. At
+sf_cold (1.65 V) and 10 mA the input is only about 40 mV above the dropout input of that corner,
+the pass leaves saturation, and the rejection is about 14 dB. The specification's row is taken at
+1.8 V, where it is 43.5 dB or more at every corner.
+
+Output before and after trim
+----------------------------
+
+Before trim the output at midscale spreads with the amplifier's offset and the mismatch of the
+ladder and bias, and the reference adds its ±3 % (±42 mV at the output). One trim at 27 C, 1.80 V
+and 5 mA brings every part within the band below over the whole supply, temperature and load range.
+Both columns come from the 30 mismatch samples of the accuracy row at each corner in the CI run of
+commit 2f4e5cb, which has the present circuit (trim bench records, reading at code 16 scaled to
+the nominal 0.600 V reference, and the eighteen conditions after trim). Extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Midscale before trim, nominal reference
+     - Sigma before trim
+     - After trim, reference ±3 %
+   * - tt
+     - 1.3801 to 1.4191 V
+     - 8.45 mV
+     - 1.3886 to 1.4117 V
+   * - ss_cold
+     - 1.3796 to 1.4191 V
+     - 8.60 mV
+     - 1.3871 to 1.4129 V
+   * - ff_hot
+     - 1.3804 to 1.4192 V
+     - 8.35 mV
+     - 1.3885 to 1.4109 V
+   * - sf_cold
+     - 1.3790 to 1.4201 V
+     - 8.90 mV
+     - 1.3842 to 1.4141 V
+   * - fs_hot
+     - 1.3806 to 1.4183 V
+     - 8.18 mV
+     - 1.3908 to 1.4173 V
+
+Minimum load and light load
+---------------------------
+
+The load is specified from 0.5 mA. Below it the pass device cannot be turned off far enough at the
+fast-PMOS hot corners, and the output rises. The lowest load that keeps the output in the 1.379 to
+1.421 V band is 0.44 mA at fs_hot and 0.18 mA at ff_hot, and no load is needed at the other three
+corners. With no load at all the output reaches 1.948 V at fs_hot and 1.943 V at ff_hot, close to
+the supply (minload bench, extracted). Phase margin also thins below the specified load. The design
+review measured 10 to 13 deg at 0 mA on an earlier circuit at tt and ss_cold, and the present
+circuit has not been run for margin below 0.5 mA. A tile that can idle below 0.5 mA must keep a bleed load of at least 0.5 mA on
+VOUT.
+
+Overshoots
+----------
+
+On the falling edge of the load step (10 to 0.5 mA in 1 us) the output overshoots by 54.2 to
+63.8 mV at four corners and by 101.9 mV at ss_cold. During a 10 us supply ramp the output peaks at
+1.417 V (fs_hot, 0.5 mA) and settles in band at every corner. Both from the step and startup
+benches (``signoff sim``, extracted, five corners). A 1 us ramp and a brown-out of the whole
+regulator have not been simulated. On the bias block alone every ramp from 1 us to 100 ms and a
+20 us dip to 0.9 V start the core (doc/bias.rst).
+
+.. image:: img/datasheet_step.png
+
+.. image:: img/datasheet_startup.png
+
+.. image:: img/datasheet_loop.png
+
+.. image:: img/datasheet_rejection.png
+
+.. image:: img/datasheet_trim.png
+
+.. image:: img/datasheet_noise.png
+
+.. image:: img/datasheet_load.png
+
+Each plot names the run that made it in its title. The drawn cells are shown in doc/layout.rst.
+
+Trim
+----
+
+The production procedure (``nelvo/trim.py``, doc/trim.rst) reads midscale and one step, solves the
+code on the 1/VOUT law, solves again over the long baseline, reads the code and both neighbours and
+keeps the nearest. It rejects a part whose best reading is more than 4.5 mV from 1.400 V or whose
+code is clipped. A part takes at most six readings.
+
+Model
+-----
+
+The Verilog-A model (``model/nelvo.va``, compiled with OpenVAF by ``make model``) has the same pins
+as the macro. It reads the trim code from the TRIM levels through a continuous threshold, sets the
+output at (VREF + Vos)/beta(code) with beta from the ladder's unit counts, adds line, load and
+temperature terms and a dropout limit, and answers a load step through a loop transconductance into
+the external 1 nF. doc/model.rst gives its equations and parameters. The model bench fits it at
+each corner from transistor runs of the whole regulator and compares the two at all 32 codes at
+0.5 and 10 mA, at the line and temperature points and at the dropout point.
+
+.. list-table:: Model against transistors (``signoff sim signoff/nelvo.toml model --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - Largest difference, any code
+     - Undershoot, transistors
+     - Undershoot, model
+   * - tt
+     - 0.12 mV
+     - 54.8 mV
+     - 54.7 mV
+   * - ss_cold
+     - 0.23 mV
+     - 43.0 mV
+     - 42.9 mV
+   * - ff_hot
+     - 0.25 mV
+     - 81.2 mV
+     - 81.1 mV
+   * - sf_cold
+     - 0.95 mV
+     - 41.6 mV
+     - 41.5 mV
+   * - fs_hot
+     - 0.54 mV
+     - 110.8 mV
+     - 112.1 mV
+
+Yield on the model
+------------------
+
+The yield bench runs the procedure on 500 model parts at each corner, with the reference uniform
+within ±3 %, offset and load shift drawn with sigmas measured at that corner on the transistors
+with the kit's mismatch, and ±1 mV of reading error (doc/trim.rst). A part counts when it is
+accepted and stays within 1.400 V ±21 mV over 1.65 to 1.95 V, -20 to 85 C and 0.5 to 10 mA.
+
+.. list-table:: Trim yield (``signoff sim signoff/nelvo.toml yield --corner CORNER``, model)
+   :header-rows: 1
+
+   * - Corner
+     - Within ±21 mV
+     - Rejected
+     - Worst error
+     - Offset sigma, input-referred
+     - Load shift sigma, input-referred
+   * - tt
+     - 100 %
+     - 0
+     - 15.9 mV
+     - 5.03 mV
+     - 3.92 mV
+   * - ss_cold
+     - 100 %
+     - 0
+     - 17.1 mV
+     - 5.18 mV
+     - 4.30 mV
+   * - ff_hot
+     - 100 %
+     - 0
+     - 14.6 mV
+     - 4.94 mV
+     - 3.58 mV
+   * - sf_cold
+     - 99.4 %
+     - 0
+     - 24.2 mV
+     - 5.48 mV
+     - 4.29 mV
+   * - fs_hot
+     - 100 %
+     - 0
+     - 20.5 mV
+     - 4.71 mV
+     - 3.58 mV

@@ -9,7 +9,8 @@ corrects the reference and offset spread.
 
 The amplifier, buffer and enhancer are drawn (Magic, with the kit's device generators) and every
 bench simulates them as extracted from their layout; the bias, pass array and ladder are simulated
-from their schematics. The Verilog-A model is not built yet.
+from their schematics. A Verilog-A model of the whole regulator (model/nelvo.va), fitted at each
+corner from transistor runs, carries the trim yield over 500 parts. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -77,8 +78,8 @@ over the corners is given, with the corner where it falls.
 | output 100 us after a 10 us supply ramp | 1.379 to 1.421 V | 1.3911 to 1.4072 V | sf_cold, fs_hot |
 | beta-multiplier current after the ramp | 0.5 uA | 1.51 uA | ss_cold |
 | undershoot, stretch | 100 mV | 110.9 mV, missed | fs_hot |
-| model against transistors | 3 mV | not built | |
-| trim yield on the model, 500 draws | 99 % | not built | |
+| model against transistors, any code (model bench) | 3 mV | 0.95 mV | sf_cold |
+| trim yield on the model, 500 draws (yield bench) | 99 % | 99.4 % | sf_cold |
 
 Figures beside the rows, from the same runs:
 
@@ -140,7 +141,8 @@ writes.
 
 ## Commands
 
-Python 3.11 with numpy and pytest, in a virtual environment that the Makefile makes. Only the
+Python 3.11 with numpy, scipy, pytest and matplotlib, pinned in requirements.txt, in a virtual
+environment that the Makefile makes. Only the
 packages that the project imports are installed.
 
 | Command | What it does |
@@ -151,13 +153,15 @@ packages that the project imports are installed.
 | `make` | every bench at one corner (`CORNER=tt` by default) through `signoff sim`, printing each row |
 | `make gmid` | the gm/ID tables of the four core devices into build/gmid/ (`scripts/gmid.py lookup` reads them) |
 | `make ladder` | regenerates cells/nelvo_ladder.spice |
+| `make model` | compiles model/nelvo.va with OpenVAF into build/model/nelvo.osdi |
+| `make datasheet` | the datasheet's runs at the five corners, its plots in doc/img/ and doc/datasheet_figures.rst (`JOBS=N` bounds the runs at a time) |
 | `scripts/oppoint.py CORNER LOAD` | operating point and saturation margin of every device of the regulator (schematic) |
 | `scripts/crossings.py` | every bench once at each crossing of doc/experiments/crossings.toml, outside CI |
 | `scripts/bias_startup.py` | start-up of the bias block on every ramp at every corner, outside CI |
 
 ## Tools
 
-The project needs ngspice, Magic, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
+The project needs ngspice, OpenVAF, Magic, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command installed on the design machines. `signoff run signoff/nelvo.toml` judges every row of the
 specification at every corner on the extracted core, and `signoff run signoff/nelvo_core.toml` the
 drawn cells. Each run's last line is its verdict, and only `SIGNOFF PASS` is signed off.
@@ -174,5 +178,6 @@ runs end PASS or OPEN.
 | doc/bias.rst | bias generator |
 | doc/ladder.rst | feedback ladder and trim switch tree |
 | doc/trim.rst | production trim procedure |
+| doc/datasheet.rst | datasheet: pins, conditions, characteristics over the five corners, trim, model and yield |
 | doc/design_review.rst | design review findings and the runs that cover them |
 | doc/failures.rst | design failures met, with cause and fix |

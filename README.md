@@ -178,6 +178,7 @@ runs end PASS or OPEN.
 | doc/bias.rst | bias generator |
 | doc/ladder.rst | feedback ladder and trim switch tree |
 | doc/trim.rst | production trim procedure |
+| doc/model.rst | Verilog-A model: equations, parameters, fit and agreement |
 | doc/datasheet.rst | datasheet: pins, conditions, characteristics over the five corners, trim, model and yield |
 | doc/design_review.rst | design review findings and the runs that cover them |
 | doc/failures.rst | design failures met, with cause and fix |

@@ -5,26 +5,16 @@ from dataclasses import dataclass
 import numpy
 
 from nelvo import mismatch, model, trim
-from nelvo.harness import REFERENCE_V, BenchError, run_ngspice, settings
+from nelvo.harness import REFERENCE_V, TRIM_BITS, BenchError, run_ngspice, settings
+from nelvo.trimbench import (CODES, LOADS_A, REFERENCE_SPREAD, SUPPLIES_V, TEMPERATURES_C, TRIM_LOAD_A, TRIM_TEMP_C,
+                             TRIM_VIN_V)
 
 DRAWS = 500
 SEED = 7
-REFERENCE_SPREAD = 0.03
 READING_ERROR_V = 0.001
 
-TARGET_V = 1.400
+TARGET_V = trim.TARGET_V
 WINDOW_V = 0.021
-
-TRIM_VIN_V = 1.80
-TRIM_TEMP_C = 27.0
-TRIM_LOAD_A = 0.005
-
-SUPPLIES_V = (1.65, 1.80, 1.95)
-TEMPERATURES_C = (-20.0, 27.0, 85.0)
-LOADS_A = (0.0005, 0.010)
-
-CODES = range(trim.LOWEST_CODE, trim.HIGHEST_CODE + 1)
-TRIM_BITS = (4, 3, 2, 1, 0)
 
 
 @dataclass(frozen=True)

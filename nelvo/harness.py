@@ -6,9 +6,12 @@ that signoff hands them, with the common sources of every bench
 """
 
 import math
+import os
 import re
+import selectors
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +28,7 @@ TRIM_BITS = (4, 3, 2, 1, 0)
 
 NGSPICE_MINUTES = 20
 MARKER = "nelvo_point"
+BATCH_END = "nelvo_batch_end"
 
 _MARK_LINE = re.compile(rf"{MARKER} (\d+)")
 _VALUE_LINE = re.compile(r"v\(vout\)\s*=\s*(\S*)")
@@ -221,6 +225,126 @@ def run_ngspice(text, folder, name):
     if done.returncode != 0:
         raise BenchError(f"ngspice run {name} exited with code {done.returncode} (see {Path(folder) / name}.err)")
     return done.stdout
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its circuit between runs.
+
+    Called like run_ngspice, with whole decks: the first deck's netlist is
+    read once, and every later deck must carry the same netlist, so that all
+    runs share one parse and one draw of the kit's mismatch. Only the control
+    lines of each deck are sent; each run's lines and transcript are kept as
+    name.sp and name.log in the folder.
+    """
+
+    def __init__(self):
+        self.process = None
+        self.netlist = None
+        self.folder = None
+        self.runs = 0
+
+    def __call__(self, text, folder, name):
+        netlist, control = _split_deck(text)
+        folder = Path(folder)
+        if self.process is None:
+            self._start(netlist, folder)
+        elif netlist != self.netlist or folder != self.folder:
+            raise BenchError(f"run {name} changes the netlist or folder of its ngspice session")
+        self.runs += 1
+        end = f"{BATCH_END} {self.runs}"
+        (folder / f"{name}.sp").write_text("\n".join(control) + "\n")
+        transcript = self._send(control + [f"echo {end}"], end, name)
+        (folder / f"{name}.log").write_text(transcript)
+        failures = log_failures(transcript)
+        if failures:
+            raise BenchError(f"ngspice run {name} failed: {failures[0]} (see {folder / name}.log)")
+        return transcript
+
+    def _start(self, netlist, folder):
+        program = shutil.which("ngspice")
+        if program is None:
+            raise BenchError("ngspice is not on PATH")
+        self.netlist, self.folder = netlist, folder
+        (folder / "session.sp").write_text("\n".join(netlist + [".end", ""]))
+        # stderr joins stdout, so that notes such as a transient op fall in the
+        # transcript of the run that caused them
+        self.process = subprocess.Popen([program, "-p", "session.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        os.set_blocking(self.process.stdout.fileno(), False)
+        self.pending = b""
+
+    def _send(self, lines, end, name):
+        try:
+            self.process.stdin.write(("\n".join(lines) + "\n").encode())
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise BenchError(f"ngspice ended before run {name}: {self._rest()}") from None
+        deadline = time.monotonic() + NGSPICE_MINUTES * 60
+        chunks = []
+        with selectors.DefaultSelector() as selector:
+            selector.register(self.process.stdout, selectors.EVENT_READ)
+            while True:
+                lines = self.pending.split(b"\n")
+                self.pending = lines.pop()
+                for line in lines:
+                    text = line.decode(errors="replace")
+                    chunks.append(text)
+                    if text.strip() == end:
+                        return "\n".join(chunks) + "\n"
+                left = deadline - time.monotonic()
+                if left <= 0:
+                    self.close()
+                    raise BenchError(f"ngspice run {name} took over {NGSPICE_MINUTES} minutes")
+                if not selector.select(timeout=left):
+                    continue
+                data = self.process.stdout.read()
+                if data is None:
+                    continue
+                if not data:
+                    code = self.process.wait()
+                    raise BenchError(f"ngspice ended with code {code} during run {name}: "
+                                     f"{' '.join(chunks[-3:]) or 'no output'}")
+                self.pending += data
+
+    def _rest(self):
+        try:
+            data = self.process.stdout.read() or b""
+        except OSError:
+            data = b""
+        return data.decode(errors="replace").strip()[-300:] or "no output"
+
+    def close(self):
+        if self.process is None:
+            return
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+            self.process.wait()
+        self.process = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+
+def _split_deck(text):
+    """The netlist lines and the control lines of a deck with one control block."""
+    lines = text.splitlines()
+    try:
+        start = lines.index(".control")
+        stop = lines.index(".endc")
+    except ValueError:
+        raise BenchError("a session deck needs one .control block") from None
+    if stop < start or lines[stop + 1:] not in ([".end"], [".end", ""]):
+        raise BenchError("a session deck ends with its control block and .end")
+    return lines[:start], lines[start + 1:stop]
 
 
 def measure(simulate, setup, points, name, title="nelvo operating points", header=None):

@@ -3,7 +3,7 @@ import random
 import sys
 
 from nelvo import trim
-from nelvo.harness import REFERENCE_V, BenchError, Point, measure, run_ngspice, settings
+from nelvo.harness import REFERENCE_V, BenchError, Point, Session, measure, settings
 
 REFERENCE_SPREAD = 0.03
 
@@ -17,13 +17,9 @@ LOADS_A = (0.0005, 0.010)
 
 CODES = range(trim.LOWEST_CODE, trim.HIGHEST_CODE + 1)
 
-# the chosen code is simulated again at the trim condition in the second run,
-# and a larger difference means the two runs drew different mismatch
-REPEAT_LIMIT_V = 1e-4
-
 # codes read in one run around a code that the procedure asks for, and the
 # most runs that the procedure may need
-ROUND_SPAN = 2
+ROUND_SPAN = 1
 ROUNDS = 6
 
 
@@ -48,10 +44,10 @@ def draw_reference(seed):
 
 
 def run_procedure(simulate, setup, vref):
-    # The procedure reads codes one at a time, as from a tester. Each ngspice
-    # run reads a batch of codes at the trim condition, and the procedure starts
-    # again from its first reading whenever it asks for a code not yet read;
-    # it is deterministic, so it repeats its earlier reads from the table.
+    # The procedure reads codes one at a time, as from a tester. Each run reads
+    # a batch of codes at the trim condition, and the procedure starts again
+    # from its first reading whenever it asks for a code not yet read; it is
+    # deterministic, so it repeats its earlier reads from the table.
     table = {}
 
     def read(code):
@@ -81,23 +77,28 @@ def record(setup, vref, result, conditions, values):
     (setup.folder / "trim.txt").write_text("\n".join(lines) + "\n")
 
 
-def main(environ=None, simulate=run_ngspice):
+def trim_part(simulate, setup, vref):
+    result, table = run_procedure(simulate, setup, vref)
+    # trimmed part over supply, temperature and load
+    conditions = [Point(result.code, vin, temp, load, vref)
+                  for vin in SUPPLIES_V for temp in TEMPERATURES_C for load in LOADS_A]
+    values = measure(simulate, setup, conditions, "conditions", "nelvo trim bench")
+    record(setup, vref, result, conditions, values)
+    return result, table, values
+
+
+def main(environ=None, simulate=None):
+    # Every run of a sample goes to one ngspice session unless a simulator is
+    # given, so the sample is parsed once and draws its mismatch once.
     environ = os.environ if environ is None else environ
     try:
         setup = settings(environ)
         vref = draw_reference(setup.seed)
-
-        result, table = run_procedure(simulate, setup, vref)
-
-        # trimmed part over supply, temperature and load
-        repeat = Point(result.code, TRIM_VIN_V, TRIM_TEMP_C, TRIM_LOAD_A, vref)
-        conditions = [Point(result.code, vin, temp, load, vref)
-                      for vin in SUPPLIES_V for temp in TEMPERATURES_C for load in LOADS_A]
-        values = measure(simulate, setup, [repeat] + conditions, "conditions", "nelvo trim bench")
-        if abs(values[0] - table[result.code]) > REPEAT_LIMIT_V:
-            raise BenchError(f"code {result.code} reads {values[0]:.6f} V in the second run against "
-                             f"{table[result.code]:.6f} V in the first, so the mismatch draws differ")
-        record(setup, vref, result, conditions, values[1:])
+        if simulate is None:
+            with Session() as session:
+                result, table, values = trim_part(session, setup, vref)
+        else:
+            result, table, values = trim_part(simulate, setup, vref)
     except (BenchError, trim.TrimError) as error:
         print(f"trim bench stopped: {error}", file=sys.stderr)
         return 1
@@ -111,7 +112,7 @@ def main(environ=None, simulate=run_ngspice):
         print(f"trim accepted at code {result.code}, reading {result.vout_v:.5f} V")
     else:
         print(f"trim rejected, {result.reason}")
-    for volts in values[1:]:
+    for volts in values:
         print(f"vout_v = {volts:.5f}")
     return 0
 

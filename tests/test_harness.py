@@ -151,6 +151,75 @@ def test_run_without_ngspice(tmp_path, monkeypatch):
 
 
 
+# ngspice sessions
+
+# answers like ngspice in pipe mode: a prompt with each command, the echo
+# text, and a fixed v(vout) for each print
+PIPE = r"""
+test -f session.sp || { echo "no session.sp"; exit 1; }
+n=0
+while IFS= read -r line; do
+  n=$((n + 1))
+  echo "ngspice $n -> $line"
+  case "$line" in
+    quit) exit 0 ;;
+    "echo "*) echo "${line#echo }" ;;
+    "print v(vout)") echo "v(vout) = 1.4000000000e+00" ;;
+    op) [ -f fail ] && echo "Note: Transient op started" >&2 ;;
+  esac
+done
+"""
+
+
+def session_deck(setup, points):
+    return op_deck(setup, "nelvo trim bench", points)
+
+
+def test_session(tmp_path, monkeypatch, setup):
+    fake_ngspice(tmp_path / "bin", PIPE)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    points = [Point(16, 1.8, 27.0, 0.005), Point(17, 1.8, 27.0, 0.005)]
+    with harness.Session() as session:
+        first = parse_points(session(session_deck(setup, points), setup.folder, "codes1"), 2)
+        second = parse_points(session(session_deck(setup, points[:1]), setup.folder, "codes2"), 1)
+    assert first == [1.4, 1.4] and second == [1.4]
+    assert (setup.folder / "session.sp").read_text().rstrip().endswith(".end")
+    assert "nelvo_batch_end 2" in (setup.folder / "codes2.log").read_text()
+    assert (setup.folder / "codes2.sp").read_text().splitlines()[0] == "set num_threads=1"
+    assert session.process is None
+
+
+def test_session_failed_op(tmp_path, monkeypatch, setup):
+    fake_ngspice(tmp_path / "bin", PIPE)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    (setup.folder / "fail").write_text("")
+    with harness.Session() as session, pytest.raises(BenchError, match="Transient op"):
+        session(session_deck(setup, [Point(16, 1.8, 27.0, 0.005)]), setup.folder, "codes1")
+
+
+def test_session_ended(tmp_path, monkeypatch, setup):
+    fake_ngspice(tmp_path / "bin", "read -r line\necho 'Error: no circuit'\nexit 3\n")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    with harness.Session() as session, pytest.raises(BenchError, match="ended with code 3"):
+        session(session_deck(setup, [Point(16, 1.8, 27.0, 0.005)]), setup.folder, "codes1")
+
+
+def test_session_other_netlist(tmp_path, monkeypatch, setup):
+    fake_ngspice(tmp_path / "bin", PIPE)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    points = [Point(16, 1.8, 27.0, 0.005)]
+    with harness.Session() as session:
+        session(session_deck(setup, points), setup.folder, "codes1")
+        other = op_deck(setup, "nelvo other title", points)
+        with pytest.raises(BenchError, match="changes the netlist"):
+            session(other, setup.folder, "codes2")
+
+
+def test_session_deck_shape(setup):
+    with pytest.raises(BenchError, match="control block"):
+        harness.Session()("title\n.end\n", setup.folder, "codes1")
+
+
 def test_figures():
     text = "gain_db = 52.5\nnoise = 3e-9\ngain_db = 53.0\nother = x\n"
     assert parse_figures(text, ["gain_db", "noise"]) == {"gain_db": 53.0, "noise": 3e-9}

@@ -109,9 +109,8 @@ def test_main(environ, capsys):
     assert all(point[1:] == (1.8, 27.0, 0.005) for point in read)
     assert len(read) == len({point[0] for point in read})
     assert {expected - 1, expected, expected + 1} <= {point[0] for point in read}
-    assert len(read) < 12
-    repeat, *conditions = simulator.points["conditions"]
-    assert repeat == (expected, 1.8, 27.0, 0.005)
+    assert len(read) < 8
+    conditions = simulator.points["conditions"]
     assert sorted(conditions) == sorted(itertools.product([expected], (1.65, 1.8, 1.95), (-20.0, 27.0, 85.0), (0.0005, 0.01)))
     record = (Path(environ["SIGNOFF_DIR"]) / "trim.txt").read_text()
     assert f"result code {expected} accepted True" in record
@@ -131,8 +130,7 @@ def test_main_rejected(environ, capsys):
     ("codes1", 1, "drop"),
     ("codes2", 2, "nan"),
     ("conditions", 5, "nan"),
-    ("conditions", 18, "drop"),
-    ("conditions", 0, 2e-4),
+    ("conditions", 17, "drop"),
     ("codes1", 0, -1.0),
 ])
 def test_main_failed(environ, capsys, fault):
@@ -148,10 +146,6 @@ def test_main_runs_bounded(environ, capsys, monkeypatch):
     monkeypatch.setattr(trimbench, "ROUNDS", 1)
     assert main(environ, FakeSimulator()) == 1
     assert "after 1 runs" in capsys.readouterr().err
-
-
-def test_main_repeat_within_limit(environ, capsys):
-    assert main(environ, FakeSimulator(faults={("conditions", 0): 5e-5})) == 0
 
 
 @pytest.mark.parametrize("change", [

@@ -6,7 +6,9 @@ nelvo_buf pole at the pass gate, 10 mA
 * amplifier's replica diode, and VOUT held at 1.4 V
 VS vin 0 {vdd}
 xbias vin 0 pbias pcas nbias ncas nelvo_bias
-VA a 0 dc 0.5 ac 1
+* the sweep of A is a slow ramp in a transient, as in the amplifier's bench;
+* the ac run takes the dc value
+VA a 0 dc 0 ac 1 pwl(0 0 100 1.95)
 xdut vin 0 a g sns na iadp pbias nbias nelvo_buf
 xsre 0 g sns nbias na nelvo_sre
 xpass vin 0 g vout iadp nelvo_pass
@@ -16,10 +18,10 @@ VO vout 0 1.4
 .control
 set num_threads=1
 save v(a) v(g) v(vin) i(vo)
-dc VA 0 1.95 0.005
+tran 0.1 100 0 0.1
 let load = i(vo)
-meas dc a_full find v(a) when load=10m
-meas dc a_light find v(a) when load=0.5m
+meas tran a_full find v(a) when load=10m
+meas tran a_light find v(a) when load=0.5m
 echo "a_full_v = $&a_full"
 let a_light_room = v(vin)[0] - a_light
 echo "a_light_v = $&a_light"

@@ -161,23 +161,29 @@ sample, with the environment variables below.
 The testbench uses the common sources of every bench (``benches/sources.sp``): VIN through 0.1 Ohm,
 VREF through 20 kOhm and each TRIM pin through 1 kOhm from a source at 0 V or at VIN. VOUT carries
 1 nF and a DC current sink. The decks, the ngspice runs and the reading of their values are shared
-with the model and yield benches (``nelvo/harness.py``). Every ngspice run of the bench
-uses the same netlist and seed, so all see the same mismatch draw.
+with the model and yield benches (``nelvo/harness.py``). All runs of a sample go to one ngspice
+process in pipe mode (``harness.Session``): the netlist is parsed once, so every run sees the same
+mismatch draw, and each run sends only its control lines.
 
 1. The reading runs take operating points at 27 C, 1.80 V and 5 mA. The first reads codes 16 and 17.
    The procedure then runs against the readings so far, and when it asks for a code not yet read,
-   the next run reads that code and the two codes on each side of it, and the procedure starts again
+   the next run reads that code and the code on each side of it, and the procedure starts again
    from its first reading. It is deterministic, so it repeats its earlier reads from the table. Two
-   runs, seven codes, were enough in every sample run so far; a procedure still asking for new codes
-   after six runs stops the bench with an error.
-2. The last run takes the chosen code at the trim condition again, then at VIN 1.65, 1.80 and 1.95
-   V, -20, 27 and 85 C, and 0.5 and 10 mA. The repeated point must agree with the reading run within
-   0.1 mV, which confirms that the mismatch draw is the same.
+   runs, five codes, were enough in each of the 150 samples of the last CI run; a procedure still
+   asking for new codes after six runs stops the bench with an error.
+2. The last run takes the chosen code at VIN 1.65, 1.80 and 1.95 V, -20, 27 and 85 C, and 0.5 and
+   10 mA, as three ramps in a transient, one a temperature. Each ramp starts from one gmin-stepped
+   operating point and moves supply and load through their six pairs, one at a time, over 10 us,
+   and holds each pair for 50 us; the output is read at the end of each plateau. On samples 1 to
+   30 at sf_cold and 1 to 3 at the other four corners the readings agree with separate operating
+   points to 0.02 mV, the printed resolution, and the run costs two operating points' time instead
+   of eighteen.
 
 No operating point of this circuit converges by direct iteration from zero, so every run sets
-``.options noopiter`` and each ``op`` goes straight to gmin stepping; the results agree with the
-default to 0.1 nV, and an ``op`` costs about 1.5 s. Reading only the codes that the procedure asks
-for, rather than all 32, halves the bench's time.
+``.options noopiter`` and each ``op`` goes straight to gmin stepping, about 1000 iterations and
+0.85 s on an idle core. The parse of the netlist costs 1.35 s. Reading only the codes that the
+procedure asks for, rather than all 32, parsing once a sample and the ramps keep a sample near 10 s
+on an idle core.
 
 Temperature is changed inside a run with ``option temp`` before each ``op``. Every point clears the
 plots before its ``op``, so a failed point prints no value rather than an earlier one.
@@ -198,12 +204,12 @@ plots before its ``op``, so a failed point prints no value rather than an earlie
    * - ``trim accepted ...`` or ``trim rejected, ...``
      - A plain line with the outcome
    * - ``vout_v``
-     - Eighteen lines, one for each condition of the second run
+     - Eighteen lines, one for each condition of the last run
 
 A rejected part still prints its eighteen ``vout_v`` lines at the code it ended on, so the accuracy
 row shows the miss. The bench exits non-zero and prints no figure when a setting or file is missing,
-ngspice fails or exits non-zero, a value is missing or garbled, the log reports a failed or
-transient operating point, a reading is unusable, or the two runs disagree.
+ngspice fails or ends, a value is missing or garbled, the log reports a failed or transient
+operating point, or a reading is unusable.
 
 Yield on the model
 ------------------

@@ -31,7 +31,7 @@ MARKER = "nelvo_point"
 BATCH_END = "nelvo_batch_end"
 
 _MARK_LINE = re.compile(rf"{MARKER} (\d+)")
-_VALUE_LINE = re.compile(r"v\(vout\)\s*=\s*(\S*)")
+_VALUE_LINE = re.compile(r"(?:v\(vout\)|vout_read\d+)\s*=\s*(\S*)")
 _FIGURE_LINE = re.compile(r"([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 _FAILURE = re.compile(
@@ -147,6 +147,81 @@ def op_lines(points):
             "print v(vout)",
         ]
     return lines
+
+
+# A ramp run holds the code, reference and temperature of its points and moves
+# supply and load from one point to the next in a transient: every plateau
+# starts from the solution before it, where a new op would need gmin stepping.
+# Plateaus of 50 us read within 10 uV of the op at sf_cold, -20 and 85 C.
+RAMP_S = 10e-6
+PLATEAU_S = 50e-6
+STEP_S = 1e-6
+
+
+def ramp_lines(points, first=0):
+    """Control lines of one ramp run over points that share code, reference and temperature.
+
+    The points are taken in the order given, so the caller orders them to
+    change one of supply and load at a time. Each point is read at the end
+    of its plateau and printed under its marker.
+    """
+    head = points[0]
+    if any((p.code, p.vref, p.temp) != (head.code, head.vref, head.temp) for p in points):
+        raise BenchError("the points of a ramp run differ in code, reference or temperature")
+    times, supply, load, reads = [], [], [], []
+    t = 0.0
+    for index, point in enumerate(points):
+        if index:
+            t += RAMP_S
+        times.append(t)
+        supply.append(point.vin)
+        load.append(point.load)
+        t += PLATEAU_S
+        times.append(t)
+        supply.append(point.vin)
+        load.append(point.load)
+        reads.append(t)
+    stop = t + 2 * STEP_S
+
+    def pwl(values):
+        return " ".join(f"{time:.9g} {value:g}" for time, value in zip(times, values))
+
+    lines = [f"alter VR dc={head.vref:.6f}"]
+    lines += [f"alter @et{bit}[gain]={gain}" for bit, gain in trim_gains(head.code)]
+    lines += [
+        f"option temp={head.temp:g}",
+        f"alter @vs[pwl] = [ {pwl(supply)} ]",
+        f"alter @il[pwl] = [ {pwl(load)} ]",
+        "destroy all",
+        f"tran {STEP_S:g} {stop:.9g} 0 {STEP_S:g}",
+    ]
+    # each read has its own names, so a failed measure leaves no value to print
+    for index, read in enumerate(reads):
+        number = first + index
+        lines += [
+            f"meas tran level{number} find v(vout) at={read:.9g}",
+            f"let vout_read{number} = level{number}",
+            f"echo {MARKER} {number}",
+            f"print vout_read{number}",
+        ]
+    return lines
+
+
+def ramp_deck(setup, title, groups, header=None):
+    lines = netlist(setup, title, header=header)
+    lines += [".control", "set num_threads=1", "set numdgt=10", "save vout"]
+    first = 0
+    for group in groups:
+        lines += ramp_lines(group, first)
+        first += len(group)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_ramps(simulate, setup, groups, name, title="nelvo operating points", header=None):
+    """v(vout) at each point of each group, in order, from one run of ramps."""
+    text = simulate(ramp_deck(setup, title, groups, header), setup.folder, name)
+    return parse_points(text, sum(len(group) for group in groups))
 
 
 def op_deck(setup, title, points, header=None):

@@ -3,7 +3,7 @@ import random
 import sys
 
 from nelvo import trim
-from nelvo.harness import REFERENCE_V, BenchError, Point, Session, measure, settings
+from nelvo.harness import REFERENCE_V, BenchError, Point, Session, measure, measure_ramps, settings
 
 REFERENCE_SPREAD = 0.03
 
@@ -77,12 +77,28 @@ def record(setup, vref, result, conditions, values):
     (setup.folder / "trim.txt").write_text("\n".join(lines) + "\n")
 
 
+def ramp_groups(code, vref):
+    # one ramp run a temperature, through the supplies with the load going up
+    # and down in turn, so that one of them changes at a time
+    groups = []
+    for temp in TEMPERATURES_C:
+        group = []
+        for turn, vin in enumerate(SUPPLIES_V):
+            loads = LOADS_A if turn % 2 == 0 else LOADS_A[::-1]
+            group += [Point(code, vin, temp, load, vref) for load in loads]
+        groups.append(group)
+    return groups
+
+
 def trim_part(simulate, setup, vref):
     result, table = run_procedure(simulate, setup, vref)
     # trimmed part over supply, temperature and load
+    groups = ramp_groups(result.code, vref)
+    read = dict(zip([point for group in groups for point in group],
+                    measure_ramps(simulate, setup, groups, "conditions", "nelvo trim bench")))
     conditions = [Point(result.code, vin, temp, load, vref)
                   for vin in SUPPLIES_V for temp in TEMPERATURES_C for load in LOADS_A]
-    values = measure(simulate, setup, conditions, "conditions", "nelvo trim bench")
+    values = [read[point] for point in conditions]
     record(setup, vref, result, conditions, values)
     return result, table, values
 

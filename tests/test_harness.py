@@ -151,6 +151,28 @@ def test_run_without_ngspice(tmp_path, monkeypatch):
 
 
 
+def test_ramp_lines():
+    points = [Point(20, 1.65, -20.0, 0.0005, 0.59), Point(20, 1.65, -20.0, 0.01, 0.59),
+              Point(20, 1.8, -20.0, 0.01, 0.59)]
+    lines = harness.ramp_lines(points, first=6)
+    assert "alter VR dc=0.590000" in lines and "option temp=-20" in lines
+    assert "alter @et4[gain]=1" in lines and "alter @et2[gain]=1" in lines
+    supply = next(line for line in lines if line.startswith("alter @vs[pwl]"))
+    load = next(line for line in lines if line.startswith("alter @il[pwl]"))
+    assert supply == "alter @vs[pwl] = [ 0 1.65 5e-05 1.65 6e-05 1.65 0.00011 1.65 0.00012 1.8 0.00017 1.8 ]"
+    assert load == "alter @il[pwl] = [ 0 0.0005 5e-05 0.0005 6e-05 0.01 0.00011 0.01 0.00012 0.01 0.00017 0.01 ]"
+    assert lines.index("destroy all") < lines.index("tran 1e-06 0.000172 0 1e-06")
+    assert [line for line in lines if line.startswith("echo")] == [f"echo nelvo_point {n}" for n in (6, 7, 8)]
+    assert "meas tran level8 find v(vout) at=0.00017" in lines
+    text = "m\nnelvo_point 0\nvout_read0 = 1.4010000000e+00\nlevel1 = 1.3e+00\nnelvo_point 1\nvout_read1 = 1.399e+00\n"
+    assert parse_points(text, 2) == [1.401, 1.399]
+
+
+def test_ramp_mixed_points():
+    with pytest.raises(BenchError, match="differ"):
+        harness.ramp_lines([Point(20, 1.65, -20.0, 0.0005), Point(21, 1.65, -20.0, 0.01)])
+
+
 # ngspice sessions
 
 # answers like ngspice in pipe mode: a prompt with each command, the echo

@@ -15,8 +15,9 @@ DBETA = 0.0018
 
 
 class FakeSimulator:
-    # Stands in for ngspice by acting on the alter, option and echo lines of
-    # the deck, with a beta-law part behind the pins.
+    # Stands in for ngspice by acting on the alter, option, meas and echo
+    # lines of the deck, with a beta-law part behind the pins. A measure in a
+    # ramp run sets supply and load to their values at its time.
     def __init__(self, offset=0.0, faults=None):
         self.offset = offset
         self.faults = faults or {}
@@ -30,6 +31,11 @@ class FakeSimulator:
         ideal = (state["VR"] + self.offset) / (BETA_MID - (code - 16) * DBETA)
         return ideal + 0.002 * (vin - 1.8) - 0.3 * (state["IL"] - 0.005) + 1e-5 * (state["temp"] - 27)
 
+    @staticmethod
+    def at(pwl, time):
+        # the value at the last corner at or before the time
+        return [value for corner, value in pwl if corner <= time + 1e-12][-1]
+
     def __call__(self, text, folder, name):
         self.runs.append(name)
         self.points[name] = []
@@ -42,6 +48,13 @@ class FakeSimulator:
                 state[match[1]] = float(match[2])
             elif match := re.fullmatch(r"option temp=(\S+)", line):
                 state["temp"] = float(match[1])
+            elif match := re.fullmatch(r"alter @(vs|il)\[pwl\] = \[ (.*) \]", line):
+                numbers = [float(x) for x in match[2].split()]
+                state[match[1] + "_pwl"] = list(zip(numbers[0::2], numbers[1::2]))
+            elif match := re.fullmatch(r"meas tran level\d+ find v\(vout\) at=(\S+)", line):
+                time = float(match[1])
+                state["VS"] = self.at(state["vs_pwl"], time)
+                state["IL"] = self.at(state["il_pwl"], time)
             elif match := re.fullmatch(r"echo (nelvo_point (\d+))", line):
                 out.append(match[1])
                 fault = self.faults.get((name, int(match[2])), 0.0)

@@ -208,14 +208,11 @@ def ramp_lines(points, first=0):
 
 
 def ramp_deck(setup, title, groups, header=None):
-    lines = netlist(setup, title, header=header)
-    lines += [".control", "set num_threads=1", "set numdgt=10", "save vout"]
-    first = 0
+    control, first = [], 0
     for group in groups:
-        lines += ramp_lines(group, first)
+        control += ramp_lines(group, first)
         first += len(group)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return control_deck(setup, title, control, header)
 
 
 def measure_ramps(simulate, setup, groups, name, title="nelvo operating points", header=None):
@@ -224,12 +221,17 @@ def measure_ramps(simulate, setup, groups, name, title="nelvo operating points",
     return parse_points(text, sum(len(group) for group in groups))
 
 
-def op_deck(setup, title, points, header=None):
+def control_deck(setup, title, control, header=None, saved="vout"):
+    """The regulator's netlist with one control block of the given lines."""
     lines = netlist(setup, title, header=header)
-    lines += [".control", "set num_threads=1", "set numdgt=10", "save vout"]
-    lines += op_lines(points)
+    lines += [".control", "set num_threads=1", "set numdgt=10", f"save {saved}"]
+    lines += control
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def op_deck(setup, title, points, header=None):
+    return control_deck(setup, title, op_lines(points), header)
 
 
 def parse_points(text, count):
@@ -316,6 +318,7 @@ class Session:
         self.process = None
         self.netlist = None
         self.folder = None
+        self.pending = b""
         self.runs = 0
 
     def __call__(self, text, folder, name):

@@ -231,12 +231,9 @@ def _same(one, other):
 # transistor runs
 
 def transistor_deck(setup, points, title="nelvo model fit"):
-    lines = harness.netlist(setup, title)
-    lines += [".control", "set num_threads=1", "set numdgt=10", f"save vout {LEVEL_NET}"]
-    lines += [f"print v(vout) v({LEVEL_NET})" if line == "print v(vout)" else line
-              for line in harness.op_lines(points)]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    control = [f"print v(vout) v({LEVEL_NET})" if line == "print v(vout)" else line
+               for line in harness.op_lines(points)]
+    return harness.control_deck(setup, title, control, saved=f"vout {LEVEL_NET}")
 
 
 def parse_levels(text, count):

@@ -123,3 +123,45 @@ Block bench lost its figure across analyses
 The buffer's block bench measured the level of A for 10 mA in the ``dc`` plot, ran ``ac``, and then
 printed the measure, which ngspice no longer found in the new plot; the run stopped with an error
 and gave no figure. It now prints each ``dc`` figure before the ``ac`` analysis.
+
+Sign-off over its time budget
+-----------------------------
+
+A clean CI run took 2203 s at commit 03c3fac and 1946 s at 1554288, against 30 minutes. In the run
+of 03c3fac the regulator's spec group took 2002 s, three quarters of it in the accuracy row's 150
+trim samples, and the core's block benches took about 470 s (block_ea) and 300 s (block_buf) a
+corner.
+
+Cause: no operating point of the regulator, nor of the block benches, converges by Newton iteration
+from zero. Each ``op`` is gmin-stepped, about 1000 iterations for the regulator and 160 for a block.
+In a ``dc`` sweep ngspice-45 solves every point after a gmin-stepped first point by gmin stepping
+again, even for 20 uV steps (1002 gmin runs in one block_ea run), while a sweep whose first point
+converges directly, from nodesets at the solution, continues at about 7 iterations a point. The
+hard nodes are in the amplifier: with every other node given its solution as a nodeset, a nodeset
+on MIRROR or P1 is needed and is enough. Nodesets taken at tt carry block_ea at ff_hot and fs_hot
+but not at ss_cold or sf_cold, and for the regulator a change of load from 0.5 to 5 mA or of supply
+to 1.65 V falls out of their reach, so the benches use none.
+
+Attempts that did not shorten an operating point: source stepping alone (it fell to a transient
+operating point at three of five corners on the trim bench's conditions), other gmin factors and step
+counts, KLU, higher iteration limits, and rshunt. None is used.
+
+Fix, in three steps, each a CI run:
+
+1. Each trim sample runs in one ngspice session in pipe mode (``harness.Session``), so its netlist is
+   parsed once; the second reading run reads three codes instead of five; the repeated point, which
+   checked that two parses drew the same mismatch, went with the second parse. The 30 samples at
+   sf_cold give the same codes and outputs to the last printed digit as the CI run of 03c3fac.
+2. The block benches sweep FB and A as slow ramps in a transient, which carries each solution to the
+   next. At sf_cold block_ea reads 58.064 dB against 58.062 dB from the dc sweep and its A range
+   within 0.06 mV, and block_buf its levels within 0.13 mV and its pole within 0.001 MHz; both
+   benches took 10 s together (``signoff sim signoff/nelvo_core.toml block_ea block_buf --corner
+   sf_cold``). With steps 1 and 2 CI took 1792 s (29.9 min) at commit a6fe0f2.
+3. The trim sample's eighteen conditions are read as three ramps in a transient, one a temperature,
+   within 0.02 mV of the separate operating points on 42 samples at the five corners. CI took 1437 s
+   (24.0 min) at commit cae893d, the regulator's spec group 1212 s, with every figure of both
+   configurations as in the run of 03c3fac except the buffer's light-load room (0.23782 against
+   0.23789 V) and the amplifier gain (58.064 against 58.062 dB), which the ramps read.
+
+The datasheet's decks (line, dropout, loadline, minload) still use ``dc`` sweeps; they are not part
+of CI.

@@ -169,8 +169,9 @@ mismatch draw, and each run sends only its control lines.
    The procedure then runs against the readings so far, and when it asks for a code not yet read,
    the next run reads that code and the code on each side of it, and the procedure starts again
    from its first reading. It is deterministic, so it repeats its earlier reads from the table. Two
-   runs, five codes, were enough in each of the 150 samples of the last CI run; a procedure still
-   asking for new codes after six runs stops the bench with an error.
+   reading runs were enough in 146 of the 150 samples of the CI run of commit cae893d and three in
+   the other four; a procedure still asking for new codes after six runs stops the bench with an
+   error.
 2. The last run takes the chosen code at VIN 1.65, 1.80 and 1.95 V, -20, 27 and 85 C, and 0.5 and
    10 mA, as three ramps in a transient, one a temperature. Each ramp starts from one gmin-stepped
    operating point and moves supply and load through their six pairs, one at a time, over 10 us,
@@ -182,8 +183,9 @@ mismatch draw, and each run sends only its control lines.
 No operating point of this circuit converges by direct iteration from zero, so every run sets
 ``.options noopiter`` and each ``op`` goes straight to gmin stepping, about 1000 iterations and
 0.85 s on an idle core. The parse of the netlist costs 1.35 s. Reading only the codes that the
-procedure asks for, rather than all 32, parsing once a sample and the ramps keep a sample near 10 s
-on an idle core.
+procedure asks for, rather than all 32, parsing once a sample, and the ramps brought the 30 samples
+at sf_cold from 1535 to 937 CPU seconds with eight runs at a time (``signoff sim signoff/nelvo.toml
+trim --corner sf_cold -j 8``, before and after the ramps).
 
 Temperature is changed inside a run with ``option temp`` before each ``op``. Every point clears the
 plots before its ``op``, so a failed point prints no value rather than an earlier one.

@@ -7,7 +7,8 @@ xbias vin 0 pbias pcas nbias ncas nelvo_bias
 VR vref 0 0.6
 * the sweep is a slow ramp in a transient: a dc sweep of this circuit solves
 * every point from scratch by gmin stepping, and a transient carries each
-* solution to the next. 10 mV in 100 s keeps A within 0.1 mV of its static level
+* solution to the next. 10 mV in 100 s reads the A range within 0.06 mV and the
+* gain within 0.02 dB of the dc sweep at tt and sf_cold
 VF fb 0 pwl(0 0.595 100 0.605)
 VO vout 0 1.4
 IADP vin iadp 20u

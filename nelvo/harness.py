@@ -152,7 +152,8 @@ def op_lines(points):
 # A ramp run holds the code, reference and temperature of its points and moves
 # supply and load from one point to the next in a transient: every plateau
 # starts from the solution before it, where a new op would need gmin stepping.
-# Plateaus of 50 us read within 10 uV of the op at sf_cold, -20 and 85 C.
+# Plateaus of 40 us read within 6 uV of the op on one sample at sf_cold, -20
+# and 85 C; at 50 us, 42 samples at the five corners agree to 0.02 mV as printed.
 RAMP_S = 10e-6
 PLATEAU_S = 50e-6
 STEP_S = 1e-6

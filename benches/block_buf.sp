@@ -5,7 +5,7 @@ nelvo_buf pole at the pass gate, 10 mA
 * next stages: the enhancer, the pass array with its replica into a copy of the
 * amplifier's replica diode, and VOUT held at 1.4 V
 VS vin 0 {vdd}
-xbias vin 0 pbias pcas nbias ncas nelvo_bias
+xbias vin 0 pbias pcas nbias ncas start nelvo_bias
 * the sweep of A is a slow ramp in a transient, as in the amplifier's bench;
 * the ac run takes the dc value
 VA a 0 dc 0 ac 1 pwl(0 0 100 1.95)

@@ -3,7 +3,7 @@ nelvo_ea open-loop gain and output range
 
 * next stage: a copy of the buffer's follower on A, VOUT held at its level
 VS vin 0 {vdd}
-xbias vin 0 pbias pcas nbias ncas nelvo_bias
+xbias vin 0 pbias pcas nbias ncas start nelvo_bias
 VR vref 0 0.6
 * the sweep is a slow ramp in a transient: a dc sweep of this circuit solves
 * every point from scratch by gmin stepping, and a transient carries each

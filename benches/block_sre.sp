@@ -3,7 +3,7 @@ nelvo_sre current gain into the pass gate
 
 * the pass gate is held at its 10 mA level, NA at zero as above 4 mA
 VS vin 0 {vdd}
-xbias vin 0 pbias pcas nbias ncas nelvo_bias
+xbias vin 0 pbias pcas nbias ncas start nelvo_bias
 VG g 0 1.0
 VNA na 0 0
 ISNS vin sns 20u

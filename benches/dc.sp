@@ -9,7 +9,7 @@ IL vout 0 0.5m
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vin) v(xdut.g)
 op
 let vout_v = v(vout)
 echo "vout_v = $&vout_v"
@@ -17,5 +17,13 @@ alter IL dc=10m
 op
 let vout_v = v(vout)
 echo "vout_v = $&vout_v"
+
+* no load: the clamp returns what the pass leaks when hot
+alter IL dc=0
+op
+let noload_v = v(vout)
+let gate_room_v = v(vin) - v(xdut.g)
+echo "noload_v = $&noload_v"
+echo "gate_room_v = $&gate_room_v"
 .endc
 .end

@@ -25,6 +25,7 @@ echo "bias_ua = $&bias_light"
 echo "vout_light_v = $&vout_light"
 echo "bias_light_ua = $&bias_light"
 echo "peak_light_v = $&peak_light"
+echo "peak_v = $&peak_light"
 wrdata startup_light.dat v(vout)
 
 * names differ between the runs, so a measure that missed its event leaves its name
@@ -41,5 +42,23 @@ echo "vout_heavy_v = $&vout_heavy"
 echo "bias_heavy_ua = $&bias_heavy"
 echo "peak_heavy_v = $&peak_heavy"
 wrdata startup_heavy.dat v(vout)
+
+* highest output on 10 us and 1 us ramps, no load and 0.5 mA
+alter RL 1e9
+tran 20n 60u uic
+meas tran peak_open max v(vout)
+echo "peak_v = $&peak_open"
+echo "peak_open_v = $&peak_open"
+alter @vs[pwl] = [ 0 0 1u $&high ]
+alter @vr[pwl] = [ 0 0 1u 0.6 ]
+tran 20n 60u uic
+meas tran peak_fast_open max v(vout)
+echo "peak_v = $&peak_fast_open"
+echo "peak_fast_open_v = $&peak_fast_open"
+alter RL 2.8k
+tran 20n 60u uic
+meas tran peak_fast_light max v(vout)
+echo "peak_v = $&peak_fast_light"
+echo "peak_fast_light_v = $&peak_fast_light"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt nelvo_bias VIN VSS PBIAS PCAS NBIAS NCAS
+.subckt nelvo_bias VIN VSS PBIAS PCAS NBIAS NCAS START
 
 * core, diode side
 * unit source, gm/id 10 at 2 uA (13 at ss, 8 at ff)

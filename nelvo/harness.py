@@ -208,18 +208,15 @@ def ramp_lines(points, first=0):
     return lines
 
 
-def ramp_deck(setup, title, groups, header=None):
+def ramp_deck(setup, title, groups, header=None, after=None, saved="vout"):
+    """One run of ramps; after(index), if given, adds lines behind each group's transient."""
     control, first = [], 0
-    for group in groups:
+    for index, group in enumerate(groups):
         control += ramp_lines(group, first)
+        if after is not None:
+            control += after(index)
         first += len(group)
-    return control_deck(setup, title, control, header)
-
-
-def measure_ramps(simulate, setup, groups, name, title="nelvo operating points", header=None):
-    """v(vout) at each point of each group, in order, from one run of ramps."""
-    text = simulate(ramp_deck(setup, title, groups, header), setup.folder, name)
-    return parse_points(text, sum(len(group) for group in groups))
+    return control_deck(setup, title, control, header, saved)
 
 
 def control_deck(setup, title, control, header=None, saved="vout"):

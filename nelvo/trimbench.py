@@ -1,9 +1,12 @@
+import math
 import os
 import random
+import re
 import sys
 
 from nelvo import trim
-from nelvo.harness import REFERENCE_V, BenchError, Point, Session, measure, measure_ramps, settings
+from nelvo.harness import (REFERENCE_V, BenchError, Point, Session, measure, parse_points, ramp_deck,
+                           settings)
 
 REFERENCE_SPREAD = 0.03
 
@@ -16,6 +19,10 @@ TEMPERATURES_C = (-20.0, 27.0, 85.0)
 LOADS_A = (0.0005, 0.010)
 
 CODES = range(trim.LOWEST_CODE, trim.HIGHEST_CODE + 1)
+
+# the clamp's shunt, read over each ramp run of the trimmed part
+CLAMP_CURRENT = "@m.xdut.xclamp.xsh.msky130_fd_pr__nfet_01v8[id]"
+_CLAMP_LINE = re.compile(r"clamp_read(\d+)\s*=\s*(\S*)")
 
 # codes read in one run around a code that the procedure asks for, and the
 # most runs that the procedure may need
@@ -90,17 +97,53 @@ def ramp_groups(code, vref):
     return groups
 
 
+def clamp_lines(index):
+    # peak shunt current over the whole ramp run, so every point and every move between
+    # them counts
+    return [
+        f"meas tran clamp_peak{index} max {CLAMP_CURRENT}",
+        f"let clamp_read{index} = clamp_peak{index}*1e6",
+        f"print clamp_read{index}",
+    ]
+
+
+def parse_clamp(text, count):
+    """Peak shunt current in uA of each ramp run; a missing, repeated or garbled value is an error."""
+    values = {}
+    for line in text.splitlines():
+        match = _CLAMP_LINE.fullmatch(line.strip())
+        if not match:
+            continue
+        index = int(match[1])
+        if index in values or index >= count:
+            raise BenchError(f"ngspice printed the clamp current of run {index} twice or out of range")
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"garbled clamp current: {line.strip()!r}")
+        values[index] = value
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        raise BenchError(f"no clamp current for run {', '.join(map(str, missing))} of {count}")
+    return [values[index] for index in range(count)]
+
+
 def trim_part(simulate, setup, vref):
     result, table = run_procedure(simulate, setup, vref)
     # trimmed part over supply, temperature and load
     groups = ramp_groups(result.code, vref)
-    read = dict(zip([point for group in groups for point in group],
-                    measure_ramps(simulate, setup, groups, "conditions", "nelvo trim bench")))
+    deck = ramp_deck(setup, "nelvo trim bench", groups, after=clamp_lines, saved=f"vout {CLAMP_CURRENT}")
+    text = simulate(deck, setup.folder, "conditions")
+    points = [point for group in groups for point in group]
+    read = dict(zip(points, parse_points(text, len(points))))
+    clamp = parse_clamp(text, len(groups))
     conditions = [Point(result.code, vin, temp, load, vref)
                   for vin in SUPPLIES_V for temp in TEMPERATURES_C for load in LOADS_A]
     values = [read[point] for point in conditions]
     record(setup, vref, result, conditions, values)
-    return result, table, values
+    return result, table, values, clamp
 
 
 def main(environ=None, simulate=None):
@@ -112,9 +155,9 @@ def main(environ=None, simulate=None):
         vref = draw_reference(setup.seed)
         if simulate is None:
             with Session() as session:
-                result, table, values = trim_part(session, setup, vref)
+                result, table, values, clamp = trim_part(session, setup, vref)
         else:
-            result, table, values = trim_part(simulate, setup, vref)
+            result, table, values, clamp = trim_part(simulate, setup, vref)
     except (BenchError, trim.TrimError) as error:
         print(f"trim bench stopped: {error}", file=sys.stderr)
         return 1
@@ -130,6 +173,8 @@ def main(environ=None, simulate=None):
         print(f"trim rejected, {result.reason}")
     for volts in values:
         print(f"vout_v = {volts:.5f}")
+    for current in clamp:
+        print(f"clamp_ua = {current:.5f}")
     return 0
 
 

@@ -18,8 +18,9 @@ class FakeSimulator:
     # Stands in for ngspice by acting on the alter, option, meas and echo
     # lines of the deck, with a beta-law part behind the pins. A measure in a
     # ramp run sets supply and load to their values at its time.
-    def __init__(self, offset=0.0, faults=None):
+    def __init__(self, offset=0.0, faults=None, clamp=0.25):
         self.offset = offset
+        self.clamp = clamp
         self.faults = faults or {}
         self.runs = []
         self.points = {}
@@ -64,6 +65,12 @@ class FakeSimulator:
                     out.append(f"v(vout) = {fault}")
                 else:
                     out.append(f"v(vout) = {self.vout(state) + fault:.10e}")
+            elif match := re.fullmatch(r"print (clamp_read(\d+))", line):
+                fault = self.faults.get((name, f"clamp{match[2]}"), None)
+                if fault == "drop":
+                    continue
+                value = fault if isinstance(fault, str) else f"{self.clamp + int(match[2]):.10e}"
+                out.append(f"{match[1]} = {value}")
         return "\n".join(out) + "\n"
 
 
@@ -116,6 +123,7 @@ def test_main(environ, capsys):
     assert found["trim_code"] == [expected]
     assert len(found["vout_v"]) == 18
     assert all(abs(volts - 1.4) < 0.006 for volts in found["vout_v"])
+    assert found["clamp_ua"] == [0.25, 1.25, 2.25]
     assert simulator.runs[0] == "codes1" and simulator.runs[-1] == "conditions"
     assert simulator.points["codes1"] == [(16, 1.8, 27.0, 0.005), (17, 1.8, 27.0, 0.005)]
     read = [point for name in simulator.runs[:-1] for point in simulator.points[name]]
@@ -145,6 +153,9 @@ def test_main_rejected(environ, capsys):
     ("conditions", 5, "nan"),
     ("conditions", 17, "drop"),
     ("codes1", 0, -1.0),
+    ("conditions", "clamp1", "drop"),
+    ("conditions", "clamp2", "nan"),
+    ("conditions", "clamp0", "0.2u"),
 ])
 def test_main_failed(environ, capsys, fault):
     name, index, value = fault
@@ -178,3 +189,28 @@ def test_main_settings(environ, capsys, change):
     assert main(environ, simulator) == 1
     assert simulator.runs == []
     assert capsys.readouterr().out == ""
+
+
+# clamp current
+
+def test_clamp_lines_scale_to_microamperes():
+    lines = trimbench.clamp_lines(2)
+    assert lines[0] == f"meas tran clamp_peak2 max {trimbench.CLAMP_CURRENT}"
+    assert lines[1] == "let clamp_read2 = clamp_peak2*1e6"
+
+
+def test_parse_clamp_order():
+    text = "clamp_read1 = 3.0\nv(vout) = 1.4\nclamp_read0 = 0.5\n"
+    assert trimbench.parse_clamp(text, 2) == [0.5, 3.0]
+
+
+@pytest.mark.parametrize("text", [
+    "clamp_read0 = 0.5\n",
+    "clamp_read0 = 0.5\nclamp_read0 = 0.6\nclamp_read1 = 1\n",
+    "clamp_read0 = 0.5\nclamp_read2 = 1\n",
+    "clamp_read0 = 0.5\nclamp_read1 = inf\n",
+    "clamp_read0 = 0,5\nclamp_read1 = 1\n",
+])
+def test_parse_clamp_bad(text):
+    with pytest.raises(BenchError):
+        trimbench.parse_clamp(text, 2)

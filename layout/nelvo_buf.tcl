@@ -162,7 +162,7 @@ set row1 [expr {[dict get $nd ringhi] + $gap}]
 set ak [mos ak n $r0 $row1 4 1 4 top]
 tie $ak {0 2 4}
 set iadp [gatebar $ak 0 3]
-set b0 [mos b0 n [expr {[dict get $ak ringright] + $gap}] $row1 2 2 2 top]
+set b0 [mos b0 n [expr {[dict get $ak ringright] + $gap}] $row1 2.5 2 2 top]
 tie $b0 {0 2}
 set nbias [gatebar $b0 0 1]
 
@@ -203,10 +203,6 @@ foreach j {1 3} {
     via1 [stripe $ak $j] $lane [expr {$lane + 0.5}]
 }
 rect m2 [expr {$x - 0.13}] $lane $right [expr {$lane + 0.5}]
-set x [stripe $ns 1]
-set y [expr {[dict get $ns bottom] + 0.15}]
-via1 $x $y [expr {$y + 0.5}]
-rect m2 [expr {$x - 0.13}] $lane [expr {$x + 0.13}] [expr {$y + 0.5}]
 
 # gate inputs out to the right edge
 proc gateout {bar x} {
@@ -219,6 +215,86 @@ proc gateout {bar x} {
 set iadp [gateout $iadp 22.8]
 set nbias [gateout $nbias 28.6]
 set pbias [gateout $pbias 22.3]
+
+# sense enable and switch above the pull-up array
+# the enable's gate bar joins its VIN ring, and its well joins the pull-up well
+set top 22.75
+set xl [mos xl p 0 $top 6 0.35 16 top]
+set sources {}
+for {set j 0} {$j <= 16} {incr j 2} {
+    lappend sources $j
+}
+tie $xl $sources
+set bar [gatebar $xl 0 15]
+rect m1 [expr {[stripe $xl 0] + 0.165}] [lindex $bar 0] [expr {[stripe $xl 16] - 0.165}] [dict get $xl ringhi]
+rect nwell -0.5 [expr {[dict get $pu3 ringhi] - 0.3}] [expr {[dict get $xl ringright] + 0.5}] [expr {$top + 0.3}]
+rect m1 0.1 [dict get $pu3 ringhi] 0.4 $top
+
+set xsw [mos xsw n 19.0 $top 2 0.5 1 top]
+set xlr [mos xlr n [expr {19.0 - $gap - 5.72}] $top 2 2 2 top]
+tie $xlr {0 2}
+rect psd [expr {[dict get $xlr ringright] + 0.085}] [expr {$top - 0.085}] \
+    [expr {[dict get $xsw x] - 0.085}] [expr {[dict get $xsw ringhi] + 0.085}]
+
+# EN: enable drains, reference drain and switch gate
+set ymid [expr {([dict get $xl bottom] + [dict get $xl top]) / 2.0}]
+set en [list [expr {$ymid - 0.25}] [expr {$ymid + 0.25}]]
+for {set j 1} {$j < 16} {incr j 2} {
+    via1 [stripe $xl $j] [expr {[dict get $xl bottom] + 0.3}] [expr {[dict get $xl top] - 0.3}]
+}
+set xen [dict get $xsw cx]
+rect m2 [expr {[stripe $xl 1] - 0.13}] [lindex $en 0] [expr {$xen + 0.13}] [lindex $en 1]
+set x [stripe $xlr 1]
+via1 $x [expr {[dict get $xlr bottom] + 0.3}] [expr {[dict get $xlr top] - 0.3}]
+rect m2 [expr {$x - 0.13}] [expr {[dict get $xlr bottom] + 0.3}] [expr {$x + 0.13}] [lindex $en 1]
+set swbar [gatebar $xsw 0 0]
+via1 $xen [expr {[lindex $swbar 0] - 0.04}] [expr {[lindex $swbar 1] + 0.04}] h
+rect m2 [expr {$xen - 0.13}] [lindex $swbar 0] [expr {$xen + 0.13}] [lindex $en 1]
+
+# NSD and NA pass under the G bar in metal1
+proc jumper {x y1 y2} {
+    rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] 20.8
+    via1 $x 20.3 20.8
+    rect m1 [expr {$x - 0.13}] 20.3 [expr {$x + 0.13}] 22.15
+    via1 $x 21.85 22.15
+    rect m2 [expr {$x - 0.13}] 21.85 [expr {$x + 0.13}] $y2
+}
+foreach j {0 1} {
+    via1 [stripe $xsw $j] [expr {[dict get $xsw bottom] + 0.3}] [expr {[dict get $xsw top] - 0.3}]
+}
+via1 [stripe $ns 1] 16.6 17.1
+jumper [stripe $xsw 1] 16.6 [expr {[dict get $xsw bottom] + 0.3}]
+jumper [stripe $xsw 0] $lane [expr {[dict get $xsw bottom] + 0.3}]
+
+# NBIAS to the reference gate in metal3, clear of the capacitor plates
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+set lrbar [gatebar $xlr 0 1]
+set x [expr {[stripe $xlr 0] + 0.75}]
+set y [expr {([lindex $lrbar 0] + [lindex $lrbar 1]) / 2.0}]
+via1 $x [expr {[lindex $lrbar 0] - 0.04}] [expr {[lindex $lrbar 1] + 0.04}] h
+rect m2 $x [expr {$y - 0.14}] [expr {$x + 0.8}] [expr {$y + 0.14}]
+via2 [expr {$x + 0.65}] $y
+set ylane [expr {([lindex $nbias 0] + [lindex $nbias 1]) / 2.0}]
+via2 29.4 $ylane
+rect m3 [expr {$x + 0.465}] [expr {$y - 0.165}] 29.565 [expr {$y + 0.165}]
+rect m3 29.235 $ylane 29.565 [expr {$y + 0.165}]
+
+# VSS for the top rings, down from the XB0 ring in metal3
+# the capacitor's bottom plate reaches past x = 25.3, so the riser runs at 27.75
+set y [dict get $b0 ringhi]
+via1 27.75 [expr {$y - 0.13}] [expr {$y + 0.13}] h
+rect m2 27.62 [expr {$y - 0.13}] 27.88 7.95
+via2 27.75 7.95
+set x [dict get $xsw ringright]
+via1 $x 23.8 24.2
+rect m2 $x 23.815 21.5 24.185
+via2 21.5 24.0
+rect m3 21.5 23.835 27.915 24.165
+rect m3 27.585 7.95 27.915 24.165
 
 # follower: A leaves over the ring side without metal
 set a1 [expr {[lindex $abar 0] - 0.04}]

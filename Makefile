@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/nelvo.toml
 CORE := signoff/nelvo_core.toml
-BENCHES := dc iq step loop psr trimsteps startup trim
+BENCHES := dc iq step loop psr trimsteps startup trim model yield
 CORNER ?= tt
 DRAWN := nelvo_ea nelvo_buf nelvo_sre
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,12 +13,18 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: all test pytest signoff layout layout-png gmid ladder model venv clean
 
-all: $(VENV)/ready model
+# the exit status of signoff sim is not used, because it is also 1 for a row that is measured and missed
+all: $(VENV)/ready layout model
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim/$$bench.log 2>&1 & \
 	done; wait
-	@for bench in $(BENCHES); do grep -E "^(row|$$bench )" build/sim/$$bench.log || { echo "$$bench: no result, see build/sim/$$bench.log"; exit 1; }; done
+	@status=0; for bench in $(BENCHES); do \
+	  log=build/sim/$$bench.log; \
+	  grep -E "^(row|$$bench )" $$log; \
+	  if ! grep -Eq "^$$bench [^:]*: [a-z_0-9]+=" $$log; then echo "$$bench: no result, see $$log"; status=1; \
+	  elif grep -q "^row [^ ]*, not measured" $$log; then echo "$$bench: a row not measured, see $$log"; status=1; fi; \
+	done; exit $$status
 
 test: pytest layout signoff
 

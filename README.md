@@ -150,7 +150,7 @@ packages that the project imports are installed.
 | `make test` | pytest, `make layout`, then `signoff run signoff/nelvo_core.toml` and `signoff run signoff/nelvo.toml` whole; this is the test command of CI |
 | `make layout` | the three drawn cells into build/gds/ (Magic) |
 | `make layout-png` | the pictures of the drawn cells into doc/img/ (KLayout in `$PYTHON_EXE`) |
-| `make` | every bench at one corner (`CORNER=tt` by default) through `signoff sim`, printing each row |
+| `make` | the virtual environment, layout and model, then every bench with a row at one corner (`CORNER=tt` by default) through `signoff sim`, printing each row and failing if a bench prints no figure or a row is not measured |
 | `make gmid` | the gm/ID tables of the four core devices into build/gmid/ (`scripts/gmid.py lookup` reads them) |
 | `make ladder` | regenerates cells/nelvo_ladder.spice |
 | `make model` | compiles model/nelvo.va with OpenVAF into build/model/nelvo.osdi |

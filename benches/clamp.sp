@@ -27,10 +27,21 @@ wrdata clamp_static.dat v(vout) shunt
 alter @il[pwl] = [ 0 0.5m 40u 0.5m 41u 0.2m 80u 0.2m 81u 0.1m 120u 0.1m 121u 0.05m 160u 0.05m 161u 0 200u 0 201u -0.05m 240u -0.05m 241u -0.2m 280u -0.2m 281u 0 320u 0 321u 0.5m 360u 0.5m ]
 tran 20n 360u
 let shunt = @m.xdut.xclamp.xsh.msky130_fd_pr__nfet_01v8[id]
-meas tran steps_highest max v(vout)
+meas tran release_highest max v(vout) from=20u to=200u
+meas tran driven_highest max v(vout) from=200u to=320u
 meas tran steps_lowest min v(vout) from=20u
-echo "steps_highest_v = $&steps_highest"
+echo "release_highest_v = $&release_highest"
+echo "driven_highest_v = $&driven_highest"
 echo "steps_lowest_v = $&steps_lowest"
 wrdata clamp_steps.dat v(vout) shunt
+
+* full drive: 1.2 mA driven into the output with the reference at 0.4 V, so the output
+* settles where the shunt, fully on, sinks it
+alter IL dc=-1.2m
+alter VR dc=0.4
+op
+let shunt_ma = @m.xdut.xclamp.xsh.msky130_fd_pr__nfet_01v8[id]*1e3
+echo "full_sink_v = $&v(vout)"
+echo "full_sink_ma = $&shunt_ma"
 .endc
 .end

@@ -31,6 +31,8 @@ RUNS = {
     "loadline": ("loadline", None),
     "minload": ("minload", None),
     "loop": ("loop", "iload=0.0005,0.01"),
+    "loop_noload": ("loop", "iload=0"),
+    "clamp": ("clamp", None),
     "line": ("line", None),
     "rejection": ("rejection", None),
     "rejection_1v8": ("rejection", "vdd=1.8"),
@@ -38,6 +40,8 @@ RUNS = {
     "dc": ("dc", None),
 }
 LOADS = {"light": "0.5 mA", "heavy": "10 mA"}
+# run folder suffix of each load that the loop bench is run at
+LOAD_KEYS = {"0": "none", "0.0005": "light", "0.01": "heavy"}
 OUT = Path("build/datasheet")
 IMAGES = Path("doc/img")
 TABLES = Path("doc/datasheet_figures.rst")
@@ -111,7 +115,7 @@ class Run:
 
 def run_name(name, corner="CORNER"):
     bench, at = RUNS.get(name, (name, None))
-    return (f"signoff sim {CONFIG} {bench} --corner {corner} --out {OUT}/{name}_{corner}"
+    return (f"signoff sim {CONFIG} {bench} --corner {corner} --samples 0 --out {OUT}/{name}_{corner}"
             + (f" --at {at}" if at else ""))
 
 
@@ -119,7 +123,8 @@ def simulate(name, corner, fresh):
     bench, at = RUNS[name]
     out = OUT / f"{name}_{corner}"
     if fresh:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                   "--out", str(out)]
         if at:
             command += ["--at", at]
         done = subprocess.run(command, capture_output=True, text=True)
@@ -135,9 +140,14 @@ def simulate(name, corner, fresh):
     runs = {}
     for folder in folders:
         load = re.search(r"_iload_(\S+)$", folder.name)
-        key = {"0.0005": "light", "0.01": "heavy"}[load.group(1)] if load else ""
+        if load and load.group(1) not in LOAD_KEYS:
+            raise RunError(f"{folder}: no datasheet key for the load {load.group(1)}")
+        key = LOAD_KEYS[load.group(1)] if load else ""
         runs[key] = Run(bench, corner, folder)
-    expected = {"light", "heavy"} if at and at.startswith("iload=") else {""}
+    if at and at.startswith("iload="):
+        expected = {LOAD_KEYS[value] for value in at.removeprefix("iload=").split(",")}
+    else:
+        expected = {""}
     if set(runs) != expected:
         raise RunError(f"{name} {corner}: runs {sorted(runs)} under {out}")
     return runs
@@ -251,7 +261,18 @@ def figures(runs):
         lambda r: r.figure("dropout_v") * 1e3)
     add("Lowest load in the regulation band", "1.379 to 1.421 V, midscale", "mA", "minload", 2,
         lambda r: r.figure("min_load_ma"))
-    add("Output at no load", "midscale", "V", "minload", 4, lambda r: r.figure("vout_noload_v"))
+    add("Output at no load", "midscale", "V", "dc", 4, lambda r: r.figure("noload_v"))
+    add("Pass gate below VIN at no load", "midscale", "mV", "dc", 1, lambda r: r.figure("gate_room_v") * 1e3)
+    add("Clamp level", "output above its 0.5 mA value where the shunt sinks 10 uA", "mV", "clamp", 1,
+        lambda r: r.figure("clamp_level_mv"))
+    add("Highest output through load steps", "0.5 mA down to no load, 1 us edges", "V", "clamp", 4,
+        lambda r: r.figure("release_highest_v"))
+    add("Highest output through load steps", "no load to 0.2 mA driven in, 1 us edges", "V", "clamp", 4,
+        lambda r: r.figure("driven_highest_v"))
+    add("Output with the clamp fully on", "1.2 mA driven in, reference 0.4 V", "V", "clamp", 4,
+        lambda r: r.figure("full_sink_v"))
+    add("Phase margin", "no load, probe at FB", "deg", "loop_noload", 1, lambda r: r.figure("pm_fb_deg"), "none")
+    add("Phase margin", "no load, probe at G", "deg", "loop_noload", 1, lambda r: r.figure("pm_g_deg"), "none")
     for load, current in LOADS.items():
         add("Phase margin", f"{current}, probe at FB", "deg", "loop", 1, lambda r: r.figure("pm_fb_deg"), load)
         add("Phase margin", f"{current}, probe at G", "deg", "loop", 1, lambda r: r.figure("pm_g_deg"), load)
@@ -273,6 +294,9 @@ def figures(runs):
             "us", "startup", 1, lambda r, load=load: settle_time(r, load) * 1e6)
         add("Start-up peak", f"highest VOUT during the same start-up, {current}", "V", "startup", 4,
             lambda r, load=load: r.figure(f"peak_{load}_v"))
+    add("Start-up peak", "10 us supply ramp, no load", "V", "startup", 4, lambda r: r.figure("peak_open_v"))
+    add("Start-up peak", "1 us supply ramp, no load", "V", "startup", 4, lambda r: r.figure("peak_fast_open_v"))
+    add("Start-up peak", "1 us supply ramp, 0.5 mA", "V", "startup", 4, lambda r: r.figure("peak_fast_light_v"))
     for load, current in (("heavy", "10 mA"), ("light", "0.5 mA")):
         add("Output noise density", f"1 kHz, {current}", "nV/√Hz", "noise", 0,
             lambda r, load=load: r.figure(f"noise_{load}_1khz_nv"))

@@ -165,3 +165,72 @@ Fix, in three steps, each a CI run:
 
 The datasheet's decks (line, dropout, loadline, minload) still use ``dc`` sweeps; they are not part
 of CI.
+
+Clamp enabled by the enhancer's diode current
+---------------------------------------------
+
+The first clamp let the catch conduct only once a copy of the enhancer diode's current fell below
+about 1/150 unit, that is once the follower no longer fed the diode. It could then sit low in the
+range of A, where the amplifier has its gain, and put the clamp 17 to 19 mV above the regulated
+output at ff_hot and fs_hot (scratch decks on the extracted core). But the enable node charged from
+13 nA and took about 4 us to swing, B decayed through the offset sink meanwhile, and at fs_hot with
+no load the output cycled between 1.398 and 1.545 V with a period near 10 us for as long as it was
+run (150 us). A 3 pF Miller capacitor cut the swing to 1.406 to 1.470 V but did not stop it. The
+enable was removed, and the catch now takes its level from PBIAS alone.
+
+Catch that drew current from the amplifier at 0.5 mA
+----------------------------------------------------
+
+A catch of four unit-size devices, one into B and three to ground, put the no-load output at
+1.446 V at ff_hot, but at fs_hot and 0.5 mA, where A stands only 0.243 V below VIN, the three
+dumps drew enough of the amplifier's output current to move the output from 1.4075 to 1.4146 V.
+The accuracy row's worst sample there was 1.4173 V, so the shift would have taken it out of the
+band. Every device that draws from A now drains into B, and the catch is a quarter unit. At
+fs_hot and 0.5 mA the output no longer moves (1.4075 V) and B sits at 0.05 V.
+
+Clamp level above its target at the cold and ff corners
+-------------------------------------------------------
+
+The plan asked for the shunt to sink 10 uA 5 to 20 mV above the regulated output at every corner.
+The present clamp gives 8.1 mV at fs_hot, 34.5 mV at ff_hot and 47 to 72 mV at tt and the cold
+corners (clamp bench). The cause is the top of A: the amplifier's PMOS cascode load leaves
+saturation about 0.35 V below VIN at ff_hot, so its gain falls there, and reaching a catch 0.21 V
+below VIN takes 13 to 15 mV at FB. The catch cannot sit lower, because A stands 0.243 V below VIN
+at fs_hot and 0.5 mA. Three attempts were recorded:
+
+- the enable on the enhancer's diode current (above): 17 to 19 mV at the hot corners, with a
+  sustained oscillation at fs_hot;
+- four catches with three dumps (above): 46 mV at ff_hot, with the output at fs_hot and 0.5 mA
+  moved by 7 mV;
+- the amplifier's PMOS cascodes XK1 and XK2 widened from 8 to 32 um to raise the top of A: 20.4 mV
+  at ff_hot against 28.8 mV on the same schematic core, but the undershoot at fs_hot rose from
+  110.9 to 114.4 mV and the phase margin at FB there from 61.6 to 58.0 deg (dc, step and loop
+  benches with the amplifier from its schematic). It was not kept.
+
+The band stays open in ``signoff/pending`` as clamp_band. The gate's distance from VIN at no load,
+20 mV at ff_hot and 36 mV at fs_hot, has the same cause and stays open as gate_top.
+
+Start-up hold on the pass gate alone
+------------------------------------
+
+A PMOS from VIN to G, on while START is low, was meant to hold the pass off until the bias runs.
+On a 1 us ramp the output still followed VIN to 1.58 V at fs_hot, and widening the hold to 40 um
+made it worse (1.67 V). Without bias, Cc drags A up with VOUT only, so A stays far below G, the
+follower conducts and the enhancer mirror pulls G down harder than the hold pulls it up. A second
+hold on A keeps the follower off, and the highest output on any ramp is now the no-load level
+(1.4149 V at fs_hot, 1.4348 V at ff_hot).
+
+Offset sink without an operating point
+--------------------------------------
+
+With the offset sink drawn as one nfet_01v8 of W = 0.42 um and L = 20 um, every operating point at
+ss_cold failed (gmin and source stepping both gave NaN). Two devices of L = 10 um in series carry
+the same current and solve at every corner.
+
+Reset of B on the enhancer's drive
+----------------------------------
+
+An NMOS on B, gated by SNS, was tried to turn the shunt off faster when the load returns. Load
+steps from no load to 10 mA at tt, ff_hot and fs_hot gave the same undershoot with and without it
+(300.0, 257.7 and 135.5 mV), because the shunt current falls with the first dip of VOUT through
+the Miller capacitor. It was not kept.

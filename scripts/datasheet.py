@@ -31,7 +31,7 @@ RUNS = {
     "loadline": ("loadline", None),
     "minload": ("minload", None),
     "loop": ("loop", "iload=0.0005,0.01"),
-    "loop_noload": ("loop", "iload=0"),
+    "loop_noload": ("loop", "iload=0.0"),
     "clamp": ("clamp", None),
     "line": ("line", None),
     "rejection": ("rejection", None),
@@ -41,7 +41,7 @@ RUNS = {
 }
 LOADS = {"light": "0.5 mA", "heavy": "10 mA"}
 # run folder suffix of each load that the loop bench is run at
-LOAD_KEYS = {"0": "none", "0.0005": "light", "0.01": "heavy"}
+LOAD_KEYS = {"0.0": "none", "0.0005": "light", "0.01": "heavy"}
 OUT = Path("build/datasheet")
 IMAGES = Path("doc/img")
 TABLES = Path("doc/datasheet_figures.rst")
@@ -272,7 +272,6 @@ def figures(runs):
     add("Output with the clamp fully on", "1.2 mA driven in, reference 0.4 V", "V", "clamp", 4,
         lambda r: r.figure("full_sink_v"))
     add("Phase margin", "no load, probe at FB", "deg", "loop_noload", 1, lambda r: r.figure("pm_fb_deg"), "none")
-    add("Phase margin", "no load, probe at G", "deg", "loop_noload", 1, lambda r: r.figure("pm_g_deg"), "none")
     for load, current in LOADS.items():
         add("Phase margin", f"{current}, probe at FB", "deg", "loop", 1, lambda r: r.figure("pm_fb_deg"), load)
         add("Phase margin", f"{current}, probe at G", "deg", "loop", 1, lambda r: r.figure("pm_g_deg"), load)

@@ -311,6 +311,20 @@ rect m2 [expr {[stripe $pu0 1] - 0.15}] [lindex $gbar 0] $right [lindex $gbar 1]
 set y [dict get $xf ringhi]
 via1 [dict get $xf cx] [expr {$y - 0.13}] [expr {$y + 0.13}] h
 
+# sense damping capacitor right of the switch, gate on A, channel on NSD
+# its bottom ring side has no metal1, so A climbs to the gate bar in metal1 and
+# passes under the G bar on the way
+set xca [mos xca n [expr {[dict get $xsw ringright] + $gap}] $top 14 7 1 bottom viagb 0]
+rect psd [expr {[dict get $xsw ringright] + 0.085}] [expr {$top - 0.085}] \
+    [expr {[dict get $xca x] - 0.085}] [expr {[dict get $xsw ringhi] + 0.085}]
+set cabar [gatebar $xca 0 0]
+via1 28.6 $a1 $a2 h
+rect m1 28.47 $a1 28.73 [lindex $cabar 1]
+foreach j {0 1} {
+    via1 [stripe $xca $j] 24.45 24.75
+}
+rect m2 [expr {[stripe $xsw 1] - 0.13}] 24.45 [expr {[stripe $xca 1] + 0.13}] 24.75
+
 # capacitor over both device columns
 # its top plate reaches PU through an island left of the plate; Magic wants
 # 1.34 um from unrelated metal3 to capm, so the plate starts at 1.9 um

@@ -11,9 +11,11 @@ XNS1 NSD PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 
 XNS2 NSD PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XSW NSD EN NA VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense damping, 0.7 pF from A onto the sense source, in inversion only while EN is high
-* its load slows NA where the sense nears zero current and the replica loop has most gain,
-* and a fall of A in a load step still pulls NA down at once
+* sense damping
+* 0.7 pF from A to the sense source at the hot corners
+* with EN low NSD sits at VIN and the channel cannot form, and only 0.13 pF loads A
+* it slows NA where the sense nears zero current and the loop through the replica has most
+* gain, while a fall of A in a load step still pulls NA down at once
 XCA NSD A NSD VSS sky130_fd_pr__nfet_01v8 W=14 L=7 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * sense enable

@@ -15,13 +15,14 @@ CONFIG = "doc/experiments/crossings.toml"
 CORNERS = ["ff_1v65_hot", "ss_1v95_cold", "ss_hot", "ff_cold", "tt_1v65_cold",
            "ss_passives_low", "ff_passives_high"]
 # the conditions of each bench's row in the specification
-AT = {"loop": ["--at", "iload=0.0005,0.01"], "psr": ["--at", "vdd=1.8"]}
+AT = {"loop": ["--at", "iload=0.0005,0.001,0.002,0.005,0.01"], "psr": ["--at", "vdd=1.8"]}
 BENCHES = ["dc", "minload", "step", "loop", "iq", "psr", "trimsteps", "startup"]
 
 
 def run(config, folder, bench, corner):
     out = Path(folder) / f"{bench}_{corner}"
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *AT.get(bench, [])]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out),
+               *AT.get(bench, [])]
     done = subprocess.run(command, capture_output=True, text=True)
     figures = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} ")]
     if done.returncode != 0 or not figures:

@@ -18,10 +18,12 @@ BLOCKS = {
     "xcore.xsre": "nelvo_sre",
     "xpass": "nelvo_pass",
     "xbias": "nelvo_bias",
+    "xclamp": "nelvo_clamp",
 }
-CELLS = ("nelvo_bias", "nelvo_ea", "nelvo_buf", "nelvo_sre", "nelvo_pass", "nelvo_ladder", "nelvo_core", "nelvo")
+CELLS = ("nelvo_bias", "nelvo_ea", "nelvo_buf", "nelvo_sre", "nelvo_pass", "nelvo_ladder", "nelvo_clamp", "nelvo_core",
+         "nelvo")
 QUANTITIES = ("id", "gm", "vds", "vdsat")
-NODES = ("vout", "xdut.g", "xdut.xcore.a", "xdut.xcore.sns", "xdut.xcore.xea.f1", "xdut.xcore.xea.f2",
+NODES = ("vout", "xdut.g", "xdut.a", "xdut.xcore.sns", "xdut.xcore.xea.f1", "xdut.xcore.xea.f2",
          "xdut.xcore.xea.tail", "xdut.fb")
 _DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\w*fet\w*)")
 _VALUE = re.compile(r"^@m\.xdut\.(\S+)\s*=\s*(\S+)\s*$")

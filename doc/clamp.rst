@@ -55,8 +55,8 @@ Results
 -------
 
 Figures from ``signoff sim signoff/nelvo.toml BENCH --corner CORNER --samples 0`` at the five
-corners, on the extracted core with the clamp, pass array, ladder and bias from their schematics
-(estimated wire loads). The dc bench gives the output and the pass gate at no load, the startup
+corners, the runs of ``make datasheet`` at commit 32983c5, on the extracted core with the clamp,
+pass array, ladder and bias from their schematics (estimated wire loads). The dc bench gives the output and the pass gate at no load, the startup
 bench the highest output on 1 us and 10 us supply ramps, and the clamp bench the rest.
 
 ============================================== ======= ======= ======= ======= =======
@@ -66,8 +66,8 @@ output at no load (V)                          1.4023  1.3995  1.4346  1.3994  1
 VIN less G at no load (mV)                     69.6    294.1   19.6    354.4   36.4
 clamp level, shunt at 10 uA (mV above 0.5 mA)  47.3    53.6    34.5    71.6    8.1
 output with 1.2 mA driven in, clamp fully on   0.982   0.988   0.969   1.006   0.949
-highest output on any supply ramp (V)          1.4079  1.4053  1.4348  1.4086  1.4149
-highest output, release 0.5 mA to no load (V)  1.4331  1.4347  1.5458  1.4269  1.6381
+highest output on any supply ramp (V)          1.4081  1.4054  1.4352  1.4089  1.4149
+highest output, release 0.5 mA to no load (V)  1.4336  1.4352  1.5466  1.4275  1.6394
 ============================================== ======= ======= ======= ======= =======
 
 At tt and the cold corners the pass regulates down to no load by itself and the clamp stays off.
@@ -78,8 +78,9 @@ at fs_hot.
 The clamp is slow to turn on from rest. A load that falls from 0.5 mA to less than the leakage at
 the hot corners lifts the output by up to 0.23 V (fs_hot) for a few microseconds, while B charges
 through the catch, whose current is limited to a fraction of a unit so that it stays out of the
-way at 0.5 mA. A step from no load to 10 mA undershoots by 135 mV at fs_hot, 258 mV at ff_hot and
-300 mV at tt, because the loop crosses near 0.4 MHz with no load. The dynamic rows are specified
+way at 0.5 mA. A step from no load to 10 mA in 1 us undershoots by 137 mV at fs_hot, 265 mV at ff_hot and
+340 mV at tt (a scratch deck on the extracted core), because with no load the loop crosses near
+50 to 100 kHz. The dynamic rows are specified
 from 0.5 mA, and a tile that idles should use the retention range.
 
 What the clamp does not reach

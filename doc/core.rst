@@ -56,23 +56,47 @@ sets the pole at G, and a fast fall of A pulls G down with five times the follow
 The pass needs opposite things from the buffer at the two ends of its range. At fs, 85 C and
 0.5 mA it must be nearly off, with G within about 50 mV of VIN, while A stops a few hundred
 millivolts below VIN; at sf, -20 C and 10 mA it needs G low while A must stay above about 0.15 V.
-A strong pull-up serves the first and a weak one the second, so the pull-up follows the load:
+A strong pull-up serves the first and a weak one the second, so at the hot corners the pull-up
+follows the load:
 
 - a light-load sense NA, two unit sources less IADP/2, carries 4 uA at no load and none above
   about 4 mA;
-- the pull-up's bias is one unit sink plus 1.5 times the NA current, into a quarter-density PMOS
-  diode, and ten copies of that diode's fingers pull G up with five times its current: 32 uA at
-  0.5 mA, 10 uA at full load. A 1 pF capacitor holds the diode's gate to VIN while G slews;
+- the pull-up's bias is 1.25 unit sinks plus 1.5 times the NA current, into a quarter-density
+  PMOS diode, and ten copies of that diode's fingers pull G up with five times its current: 32 uA
+  at light load with the sense on, 12.5 uA otherwise. A 1 pF capacitor holds the diode's gate to
+  VIN while G slews;
 - the shunt at SNS is one unit sink plus four times the NA current. It takes the follower's
-  current at light load, so the enhancer's mirror stays off there (the diode carries 0.14 uA at
-  fs_hot and 0.5 mA) and does not hold the pass on, and it is down to one unit at heavy load,
-  where the follower's whole current beyond it reaches the mirror.
+  current at light load, so the enhancer's mirror stays off there and does not hold the pass on,
+  and it is down to one unit at heavy load, where the follower's whole current beyond it reaches
+  the mirror.
 
-The shunt is a current source, so the small-signal gain of the mirror is unchanged. The follower
-carries 13.8 to 25.2 uA at 0.5 mA and 3.0 to 5.1 uA at 10 mA over the five corners (schematic,
-``scripts/oppoint.py``). The pole at G at 10 mA is 12.8 to 18.7 MHz on the extracted buffer with its
-enhancer and the pass gate as load (block_buf), under the 25 MHz of the first plan; the loop's
-phase margin with the probe at G is a row and holds at every corner, 58.4 deg or more at 10 mA.
+The sense closes a loop of its own around G. A fall of G raises the replica's current IADP, which
+lowers NA and with it both the shunt (four times, through the mirror) and the pull-up's bias (five
+times), so G falls further. That loop keeps the step from light load small, but against the
+follower's transconductance it pulled the pole at G down wherever the sense runs near zero
+current: the probe at G read 33.7 deg on one mismatch sample at ss_cold and 0.5 mA, and 17 deg
+(gain margin 4.9 dB) at ff_hot and 5 mA, where a 0.5 mA load step rang at 4 MHz for five cycles.
+Two changes tame it:
+
+- the sense is switched in only where the follower leaks enough to need it. An off follower-type
+  device of 96 um (gate, source and well on VIN) pulls the node EN up against one unit sink; its
+  leakage is several units at ff and fs at 85 C and under a tenth of a unit at ss at 85 C and at
+  27 C or colder, so at tt and the cold corners the follower's and the diode's light-load currents
+  come from fixed units alone;
+- where it is on, an NMOS capacitor (W = 14 um, L = 7 um, 0.7 pF at the hot corners) from A onto
+  the sense's source slows NA where the sense nears zero current, while a fall of A in a load step
+  still pulls NA down at once. With the sense off its channel cannot form, and it loads A with
+  0.13 pF.
+
+Cutting the path through IADP at AC alone (ff_hot, 5 mA) took the probe at G from 17 to 73 deg, but
+every change that made the sense static or slow raised the undershoot at fs_hot from 104 to 132 to
+155 mV (schematic runs of the alternatives), past the row's limit of the earlier worst. The
+capacitor was the one change that kept both.
+
+The shunt is a current source, so the small-signal gain of the mirror is unchanged. The pole at G
+at 10 mA is given by the block_buf bench (on the extracted buffer with its enhancer and the pass
+gate as load) in the README's table; it lies under the 25 MHz of the first plan, and the loop's
+phase margin with the probe at G is a row and holds at every corner and load.
 
 The planted fault ``enhancer_shunt_open`` leaves the via at the top of the shunt's riser out of
 the enhancer's layout; the extracted regulator then reads 1.5287 V at fs_hot and 0.5 mA.

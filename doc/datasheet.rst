@@ -7,7 +7,8 @@ no capacitor of its own. The tile's 1 nF of on-chip decoupling is its only load 
 PMOS-input folded-cascode amplifier with Miller compensation drives a 1600 um PMOS pass device
 through a source follower, and a current-mirror slew-rate enhancer sinks four times the follower's
 excess current from the pass gate during a load step. An adaptive bias raises the amplifier's
-current with the load. A 5-bit code on TRIM4 to TRIM0 selects the tap of the feedback ladder and
+current with the load. An output clamp returns the pass's leakage at the hot corners, so the output
+is held down to no load. A 5-bit code on TRIM4 to TRIM0 selects the tap of the feedback ladder and
 corrects the reference and offset spread once, in production.
 
 Block diagram
@@ -18,12 +19,13 @@ Block diagram
             VIN ──────────────┬──────────────────────────┬───────────────┐
                               │                          │               │
   VREF ──► nelvo_ea ── A ──► nelvo_buf ── G ──────► nelvo_pass ── VOUT ──┼──► tile (1 nF, 0.5..10 mA)
-             ▲    ▲           │ SNS        ▲              │              │
-             │    └── Cc ─────┼────────────┼──────────────┤              │
-             │                ▼            │              ▼              │
-             │            nelvo_sre ── sinks 4·I(SNS) from G  nelvo_ladder ◄── TRIM[4:0]
+             ▲    ▲     │     │ SNS        ▲              │   │          │
+             │    └─────┼ Cc ─┼────────────┼──────────────┤   └──► nelvo_clamp ── shunt to VSS
+             │          │     ▼            │              ▼            ▲ (A at its top, START low)
+             │          │ nelvo_sre ── sinks 4·I(SNS) from G  nelvo_ladder ◄── TRIM[4:0]
+             │          └──────────────────────────────────────────────┘
              └──────────────────────── FB ◄───────────────┘
-  nelvo_bias ── PBIAS PCAS NBIAS NCAS ──► ea, buf, sre     nelvo_pass ── IADP (1:800 replica) ──► ea tail and sinks
+  nelvo_bias ── PBIAS PCAS NBIAS NCAS START ──► ea, buf, sre, clamp   nelvo_pass ── IADP (1:800 replica) ──► ea
 
 Pins
 ----
@@ -88,7 +90,7 @@ accuracy after trim therefore excludes the drift of a real bandgap, which the So
 
 Every figure is taken at the five corners of the specification. Extracted means that the drawn core
 (nelvo_ea, nelvo_buf, nelvo_sre) is simulated as extracted from its layout, and the bias, pass
-array and ladder from their schematics with estimated wire loads.
+array, ladder and clamp from their schematics with estimated wire loads.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -177,27 +179,38 @@ the nominal 0.600 V reference, and the eighteen conditions after trim). Extracte
      - 8.18 mV
      - 1.3908 to 1.4173 V
 
-Minimum load and light load
----------------------------
+Light load and no load
+----------------------
 
-The load is specified from 0.5 mA. Below it the pass device cannot be turned off far enough at the
-fast-PMOS hot corners, and the output rises. The lowest load that keeps the output in the 1.379 to
-1.421 V band is 0.44 mA at fs_hot and 0.18 mA at ff_hot, and no load is needed at the other three
-corners. With no load at all the output reaches 1.948 V at fs_hot and 1.943 V at ff_hot, close to
-the supply (minload bench, extracted). Phase margin also thins below the specified load. The design
-review measured 10 to 13 deg at 0 mA on an earlier circuit at tt and ss_cold, and the present
-circuit has not been run for margin below 0.5 mA. A tile that can idle below 0.5 mA must keep a bleed load of at least 0.5 mA on
-VOUT.
+The dynamic figures are specified from 0.5 mA. Below it the output holds its level down to no load
+at every corner. At tt and the cold corners the pass regulates the ladder's 3.4 uA by itself. At
+ff_hot and fs_hot the pass leaks more than that with its gate near VIN, and the clamp
+(doc/clamp.rst) returns the leakage through its shunt, 156 uA at ff_hot and 452 uA at fs_hot. The
+output at no load and the gate's distance from VIN are in the table above (dc bench). With no load
+the output stands 34.6 mV above its regulated level at ff_hot and 9 mV at fs_hot, inside the 1.379
+to 1.45 V of the no-load row, and outside the 1.421 V of the regulation band at ff_hot below
+0.18 mA (minload bench).
 
-Overshoots
-----------
+Phase margin thins below 0.5 mA. With no load the probe at FB reads 19.2 deg at tt, 15.7 deg at
+ss_cold and 13.3 deg at sf_cold, where the pass carries only the ladder's current; at ff_hot and
+fs_hot, where the clamp holds the output, it reads 68.0 and 90.5 deg (``signoff sim
+signoff/nelvo.toml loop --corner CORNER --samples 0 --at iload=0.0``, extracted). A step from no
+load to 10 mA in 1 us undershoots by 340 mV at tt, 265 mV at ff_hot and 137 mV at fs_hot (a scratch
+deck on the extracted core, outside the project's benches), and a release from 0.5 mA to no load
+lifts the output to 1.546 V at ff_hot and 1.639 V at fs_hot for a few microseconds while the clamp
+turns on (clamp bench). A tile that idles below 0.5 mA and must keep the dynamic figures should
+keep a bleed load of 0.5 mA on VOUT.
 
-On the falling edge of the load step (10 to 0.5 mA in 1 us) the output overshoots by 54.2 to
-63.8 mV at four corners and by 101.9 mV at ss_cold. During a 10 us supply ramp the output peaks at
-1.417 V (fs_hot, 0.5 mA) and settles in band at every corner. Both from the step and startup
-benches (``signoff sim``, extracted, five corners). A 1 us ramp and a brown-out of the whole
-regulator have not been simulated. On the bias block alone every ramp from 1 us to 100 ms and a
-20 us dip to 0.9 V start the core (doc/bias.rst).
+Overshoots and start-up
+-----------------------
+
+On the falling edge of the load step (10 to 0.5 mA in 1 us) the output overshoots by 31.9 mV at
+ff_hot to 107.4 mV at tt (step bench). On supply ramps of 1 us and 10 us from zero, at no load and
+at 0.5 mA, the output never exceeds its own no-load level: 1.4352 V at ff_hot and 1.4149 V at fs_hot
+(startup bench, startup_peak row). While the bias is not yet running, the clamp holds the
+amplifier output and the pass gate at VIN, so the output stays at zero until the loop can control
+it. On the bias block alone every ramp from 1 us to 100 ms and a 20 us dip to 0.9 V start the core
+(doc/bias.rst); a brown-out of the whole regulator has not been simulated.
 
 .. image:: img/datasheet_step.png
 

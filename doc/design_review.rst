@@ -1,8 +1,9 @@
 Design review
 =============
 
-The regulator is built around eight findings on the architecture (R1 to R8) and eight on the
-circuit at the kit's skewed corners (C1 to C8). Each is a case that breaks, or would break, the
+The regulator is built around eight findings on the architecture (R1 to R8), eight on the circuit
+at the kit's skewed corners (C1 to C8), six on the built regulator (D1 to D6) and three on the plan
+of the output clamp (N1, N2 and N4). Each is a case that breaks, or would break, the
 regulator. The table gives its severity, the fix in the design, the test or run that covers it and
 the figure that run gives. Figures are those of the drawn and extracted core at the five corners
 tt, ss_cold, ff_hot, sf_cold and fs_hot, from ``scripts/crossings.py --config signoff/nelvo.toml
@@ -154,3 +155,83 @@ through ``signoff sim``), unless another run is named.
      - minload bench (no row; the phase margin row holds at 0.5 mA)
      - 0.44 mA at fs_hot, 0.18 mA at ff_hot, 0 at tt, ss_cold and sf_cold; at no load the output
        reaches 1.94 V at ff_hot and 1.95 V at fs_hot
+   * - D1
+     - Nothing returns the pass's leakage: with no load the output rose to 1.943 V at ff_hot and
+       1.948 V at fs_hot, and the lowest load in band was 0.44 mA at fs_hot.
+     - serious
+     - The output clamp (doc/clamp.rst): an NMOS shunt driven from a catch at the top of the
+       amplifier output with a current offset.
+     - noload row (dc bench) and clamp_off row (trim bench, 30 samples), five corners; clamp
+       bench
+     - no-load output 1.4346 V (ff_hot) and 1.4149 V (fs_hot); lowest load in band 0.18 mA at
+       ff_hot and none at the other corners (minload); with 1.2 mA driven in the clamp holds
+       0.949 to 1.006 V
+   * - D2
+     - The output followed a 1 us supply ramp to 1.925 V at ff_hot, because the pass conducts
+       before the bias runs.
+     - serious
+     - While START is low, the clamp holds A and G at VIN, so the follower and the enhancer stay
+       off and the output waits for the bias.
+     - startup_peak row (1 us and 10 us ramps, no load and 0.5 mA)
+     - highest output 1.4352 V (ff_hot, no load, the clamp's own level); 1.4149 V at fs_hot
+   * - D3
+     - The phase margin had 0.5 deg of room at ss_cold and 0.5 mA, and three crossings missed
+       50 deg.
+     - serious
+     - The pull-up's fixed bias rose from 1 to 1.25 units, and the light-load sense runs only at
+       the hot corners (D6).
+     - phase_margin row at five corners; ``scripts/crossings.py --jobs 3 --out build/crossings``
+       (doc/crossings.rst)
+     - 56.6 deg or more at 0.5 and 10 mA (ff_hot, 0.5 mA, probe at G); 53.8 deg or more at every
+       crossing and load
+   * - D4
+     - ``make`` on a fresh clone ran the benches before the layout existed, printed "not
+       measured" for every row and exited 0.
+     - serious
+     - The default target builds the venv, the layout and the model first, and fails when a
+       bench prints no figure or a row is not measured.
+     - tests/test_makefile.py; ``make`` in a fresh clone with an empty HOME
+     - exit 0 with every row measured at tt; exit 2 with a GDS removed and its rebuild held back
+   * - D5
+     - The falling-edge overshoot reached 101.9 mV at ss_cold.
+     - minor
+     - Quoted. The clamp turns on too slowly to catch it.
+     - step bench (overshoot_mv)
+     - 31.9 mV (ff_hot) to 107.4 mV (tt)
+   * - D6
+     - Under mismatch the margin at G fell to 33.7 deg at ss_cold and 0.5 mA. The light-load
+       sense, two unit sources less IADP/2, closes a fast loop around G through the replica, and
+       it pulled the pole at G down wherever it ran near zero current, which also left 17 deg at
+       ff_hot and 5 mA.
+     - serious
+     - The sense is switched on only where the follower leaks (ff and fs at 85 C), and an NMOS
+       capacitor from A onto its source slows it there (doc/core.rst).
+     - phase_margin_mismatch row (0.5 mA, 30 samples, five corners); phase_margin_load row (1, 2
+       and 5 mA)
+     - 53.5 deg or more over 30 samples (ff_hot, ``signoff sim signoff/nelvo.toml loop --corner
+       ff_hot --at iload=0.0005 --samples 30 -j 3`` at 74ad1b0); 61.6 deg or more at 1 to 5 mA
+       (ff_hot, 1 mA, probe at G)
+   * - N1
+     - A clamp with its own input pair on FB sits 8.7 mV sigma from the trimmed output, so that
+       39 % of parts fall outside a 5 to 20 mV band.
+     - serious
+     - The clamp takes its signal from the amplifier's own output. Only the current that the
+       loop cannot use reaches it, so the amplifier's standing currents and their mismatch never
+       do.
+     - clamp_off row (30 samples, five corners); clamp bench
+     - clamp current at most 0.0004 uA in regulation; the level at 10 uA is 8.1 mV at fs_hot
+       but 34.5 to 71.6 mV elsewhere (clamp_band in ``signoff/pending``)
+   * - N2
+     - Below 0.5 mA the loop has about 12 deg of margin at no load.
+     - serious
+     - The dynamic rows keep the 0.5 mA minimum load; the clamp holds the level below it; the
+       datasheet quotes the margin at no load.
+     - ``signoff sim signoff/nelvo.toml loop --corner CORNER --samples 0 --at iload=0.0``
+     - 19.2 deg (tt), 15.7 deg (ss_cold) and 13.3 deg (sf_cold) with the probe at FB; at ff_hot
+       and fs_hot the clamp holds the output and the probe at FB reads 68.0 and 90.5 deg
+   * - N4
+     - A clamp input pair on FB would cost the locked phase margin.
+     - serious
+     - Cleared by the fix of N1: the clamp adds no gate to FB.
+     - phase_margin row
+     - as D3

@@ -17,7 +17,7 @@ from nelvo.harness import BenchError, Point
 OSDI = harness.ROOT / "build" / "model" / "nelvo.osdi"
 MODULE = "nelvo"
 CARD = "nelvo_model"
-LEVEL_NET = "xdut.xcore.a"
+LEVEL_NET = "xdut.a"
 
 MIDSCALE = 16
 LOADS_A = (0.0005, 0.010)

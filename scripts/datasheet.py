@@ -31,7 +31,6 @@ RUNS = {
     "loadline": ("loadline", None),
     "minload": ("minload", None),
     "loop": ("loop", "iload=0.0005,0.01"),
-    "loop_noload": ("loop", "iload=0.0"),
     "clamp": ("clamp", None),
     "line": ("line", None),
     "rejection": ("rejection", None),
@@ -41,7 +40,7 @@ RUNS = {
 }
 LOADS = {"light": "0.5 mA", "heavy": "10 mA"}
 # run folder suffix of each load that the loop bench is run at
-LOAD_KEYS = {"0.0": "none", "0.0005": "light", "0.01": "heavy"}
+LOAD_KEYS = {"0.0005": "light", "0.01": "heavy"}
 OUT = Path("build/datasheet")
 IMAGES = Path("doc/img")
 TABLES = Path("doc/datasheet_figures.rst")
@@ -271,7 +270,6 @@ def figures(runs):
         lambda r: r.figure("driven_highest_v"))
     add("Output with the clamp fully on", "1.2 mA driven in, reference 0.4 V", "V", "clamp", 4,
         lambda r: r.figure("full_sink_v"))
-    add("Phase margin", "no load, probe at FB", "deg", "loop_noload", 1, lambda r: r.figure("pm_fb_deg"), "none")
     for load, current in LOADS.items():
         add("Phase margin", f"{current}, probe at FB", "deg", "loop", 1, lambda r: r.figure("pm_fb_deg"), load)
         add("Phase margin", f"{current}, probe at G", "deg", "loop", 1, lambda r: r.figure("pm_g_deg"), load)
@@ -591,7 +589,7 @@ def write_tables(runs, rows):
              f"``--at {RUNS['loop'][1]}`` and the rejection_1v8 run ``--at {RUNS['rejection_1v8'][1]}``",
              "to the rejection bench. Typ is tt, and min and max name the corners where they fall. Extracted",
              "means that the drawn core (nelvo_ea, nelvo_buf, nelvo_sre) was simulated as extracted from its",
-             "layout, and the bias, pass array and ladder from their schematics. The noise is taken with the",
+             "layout, and the bias, pass array, ladder and clamp from their schematics. The noise is taken with the",
              "reference and its 20 kohm source resistance noiseless.", ""]
     body = [[row.parameter, row.condition, *row.cells(), row.unit, row.source, row.bench] for row in rows]
     lines += list_table("Electrical characteristics",

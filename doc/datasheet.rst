@@ -139,7 +139,7 @@ table below adds what published SKY130 regulators quote, measured here by ``make
 Supply rejection falls at the corners' own supplies where the pass device nears dropout. At
 sf_cold (1.65 V) and 10 mA the input is only about 40 mV above the dropout input of that corner,
 the pass leaves saturation, and the rejection is about 14 dB. The specification's row is taken at
-1.8 V, where it is 43.5 dB or more at every corner.
+1.8 V, where it is 41.9 dB or more at every corner (fs_hot).
 
 Output before and after trim
 ----------------------------
@@ -147,9 +147,10 @@ Output before and after trim
 Before trim the output at midscale spreads with the amplifier's offset and the mismatch of the
 ladder and bias, and the reference adds its ±3 % (±42 mV at the output). One trim at 27 C, 1.80 V
 and 5 mA brings every part within the band below over the whole supply, temperature and load range.
-Both columns come from the 30 mismatch samples of the accuracy row at each corner in the CI run of
-commit 2f4e5cb, which has the present circuit (trim bench records, reading at code 16 scaled to
-the nominal 0.600 V reference, and the eighteen conditions after trim). Extracted.
+Both columns come from the 30 mismatch samples of the accuracy row at each corner, from
+``signoff sim signoff/nelvo.toml trim --corner CORNER --samples 30`` at commit 32983c5 (the trim
+bench's reading at code 16 scaled to the nominal 0.600 V reference, and the eighteen conditions
+after trim). Extracted.
 
 .. list-table::
    :header-rows: 1
@@ -159,25 +160,25 @@ the nominal 0.600 V reference, and the eighteen conditions after trim). Extracte
      - Sigma before trim
      - After trim, reference ±3 %
    * - tt
-     - 1.3801 to 1.4191 V
-     - 8.45 mV
-     - 1.3886 to 1.4117 V
+     - 1.3800 to 1.4175 V
+     - 8.01 mV
+     - 1.3860 to 1.4113 V
    * - ss_cold
-     - 1.3796 to 1.4191 V
-     - 8.60 mV
-     - 1.3871 to 1.4129 V
+     - 1.3794 to 1.4176 V
+     - 8.19 mV
+     - 1.3843 to 1.4126 V
    * - ff_hot
-     - 1.3804 to 1.4192 V
-     - 8.35 mV
-     - 1.3885 to 1.4109 V
+     - 1.3803 to 1.4176 V
+     - 7.89 mV
+     - 1.3856 to 1.4110 V
    * - sf_cold
-     - 1.3790 to 1.4201 V
-     - 8.90 mV
-     - 1.3842 to 1.4141 V
+     - 1.3789 to 1.4185 V
+     - 8.45 mV
+     - 1.3829 to 1.4138 V
    * - fs_hot
-     - 1.3806 to 1.4183 V
-     - 8.18 mV
-     - 1.3908 to 1.4173 V
+     - 1.3805 to 1.4166 V
+     - 7.76 mV
+     - 1.3880 to 1.4163 V
 
 Light load and no load
 ----------------------

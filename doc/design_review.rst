@@ -6,9 +6,8 @@ at the kit's skewed corners (C1 to C8), six on the built regulator (D1 to D6) an
 of the output clamp (N1, N2 and N4). Each is a case that breaks, or would break, the
 regulator. The table gives its severity, the fix in the design, the test or run that covers it and
 the figure that run gives. Figures are those of the drawn and extracted core at the five corners
-tt, ss_cold, ff_hot, sf_cold and fs_hot, from ``scripts/crossings.py --config signoff/nelvo.toml
---out build/corners --corners tt ss_cold ff_hot sf_cold fs_hot`` (each bench once at each corner
-through ``signoff sim``), unless another run is named.
+tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at commit 32983c5
+(each bench once at each corner through ``signoff sim --samples 0``), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +27,7 @@ through ``signoff sim``), unless another run is named.
      - Plain Miller compensation, Cc from VOUT to A. The pole at G is set against the Miller
        loop's crossing.
      - loop bench, probe at FB and at G, at 0.5 and 10 mA, every corner; step bench settling
-     - phase margin at G 50.5 deg or more (ss_cold, 0.5 mA); settling 2.66 mV or less (fs_hot)
+     - phase margin at G 56.6 deg or more (ff_hot, 0.5 mA); settling 7.36 mV or less (fs_hot)
    * - R2
      - No fixed unity-gain frequency meets both supply rejection at ss_cold (10 mA) and phase
        margin at ff_hot (0.5 mA).
@@ -36,7 +35,7 @@ through ``signoff sim``), unless another run is named.
      - Adaptive bias: a 1:800 pass replica adds its current to the tail and half of it to each
        folding sink.
      - psr and phase_margin rows at every corner
-     - psr 43.5 dB or more (fs_hot); phase margin at FB 63.7 deg or more (ff_hot, 0.5 mA)
+     - psr 41.9 dB or more (fs_hot, ``signoff sim signoff/nelvo.toml psr --corner CORNER --at vdd=1.8``); phase margin at FB 63.0 deg or more (ff_hot, 0.5 mA)
    * - R3
      - With the follower's well at VIN, body effect adds about 0.19 V at ss_cold and 10 mA, and
        the pass loses its gate drive.
@@ -60,7 +59,7 @@ through ``signoff sim``), unless another run is named.
      - serious
      - trimsteps runs at 0.5 mA; the model gets a dropout limit.
      - trim_step and trim_span at ss_cold; model_match at code 31, 10 mA, ss_cold
-     - steps 4.69 to 6.91 mV, span 80.4 mV or more (fs_hot); model_match waits for the model
+     - steps 4.87 to 6.90 mV, span 81.0 mV or more (fs_hot); model_match in the README
    * - R6
      - A follower pole at four times the unity-gain frequency leaves a closed-loop pair with
        damping 0.37 that a probe at FB does not show.
@@ -74,7 +73,7 @@ through ``signoff sim``), unless another run is named.
      - minor
      - The follower and enhancer are sized for the larger gate capacitance.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 67.4 deg at ss_cold and 10 mA
+     - phase margin at G 71.2 deg at ss_cold and 10 mA
    * - R8
      - Kind models judges no layout, so the locked configuration alone never checks the drawn
        core.
@@ -91,27 +90,28 @@ through ``signoff sim``), unless another run is named.
        at ss_cold and 10 mA, and the unit current there is 1.5 uA rather than 1 uA. A scaled
        replica pull-up is not used, because it lowers A at ss_cold by 59 mV.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 67.4 deg at ss_cold and 10 mA
+     - phase margin at G 71.2 deg at ss_cold and 10 mA
    * - C2
      - At fs, 85 C, 1.95 V and 0.5 mA the gate drive could not turn the pass off far enough: the
        output read 1.448 V, the trim at 27 C could not correct it, and the step from there
        undershot by 198 mV.
      - serious
      - A light-load sense (two unit sources less IADP/2) makes the pull-up strong at light load,
-       32 uA, and lets it fall to 10 uA above about 4 mA; it also feeds a shunt at SNS that keeps
+       32 uA, and lets it fall to 12.5 uA above about 4 mA; it also feeds a shunt at SNS that keeps
        the enhancer's mirror off at light load. fs_hot is a locked corner.
      - regulation, accuracy, undershoot and settling at fs_hot; minload bench at every corner
-     - 1.4075 V at fs_hot and 0.5 mA; accuracy 1.3908 to 1.4173 V at fs_hot (30 samples,
-       ``signoff sim signoff/nelvo.toml trim --corner fs_hot``); undershoot 110.9 mV; lowest load
-       in band 0.44 mA at fs_hot, 0.18 mA at ff_hot, none needed at the other three corners
+     - 1.4060 V at fs_hot and 0.5 mA; accuracy 1.3880 to 1.4163 V at fs_hot (30 samples,
+       ``signoff sim signoff/nelvo.toml trim --corner fs_hot --samples 30``); undershoot 105.2 mV;
+       lowest load in band 0.18 mA at ff_hot, none needed at the other four corners
    * - C3
      - At sf, -20 C, 1.65 V, passives low and 10 mA the output read 1.3688 V with A at 0.098 V.
      - serious
-     - The same pull-up, at 10 uA at full load, and a 5 um follower keep the follower's drop
+     - The same pull-up, at 12.5 uA at full load, and a 5 um follower keep the follower's drop
        small, so A stays up. sf_cold is a locked corner.
      - regulation and accuracy at sf_cold; block_buf (A for 10 mA at least 0.15 V)
-     - 1.3910 V at sf_cold and 10 mA; A 0.174 V for 10 mA (block_buf); accuracy 1.3842 to
-       1.4141 V at sf_cold (30 samples, ``signoff sim signoff/nelvo.toml trim --corner sf_cold``)
+     - 1.3895 V at sf_cold and 10 mA; A 0.164 V for 10 mA (block_buf, ``signoff run
+       signoff/nelvo_core.toml``); accuracy 1.3829 to 1.4138 V at sf_cold (30 samples,
+       ``signoff sim signoff/nelvo.toml trim --corner sf_cold --samples 30``)
    * - C4
      - The start-up injectors acted only while a capacitor held START low, so on ramps of 1 ms or
        longer the core left the zero-current state only through leakage.
@@ -128,17 +128,17 @@ through ``signoff sim``), unless another run is named.
      - The mirrors keep their size. The accuracy row judges the result over 30 mismatch samples
        at all five corners.
      - accuracy, 30 samples at five corners; dc with 300 samples at ff_hot and fs_hot, outside CI
-     - shift -16.0 to +19.8 mV at ff_hot and -26.4 to +10.1 mV at fs_hot, sigma 5.6 mV at both
-       (doc/crossings.rst); outside the budget, listed in ``signoff/pending`` as load_budget
+     - shift -16.0 to +19.8 mV at ff_hot and -26.4 to +10.1 mV at fs_hot, sigma 5.6 mV at both,
+       on the circuit before the output clamp (doc/crossings.rst, not repeated); nominal shift now
+       9.3 mV at sf_cold; outside the budget, listed in ``signoff/pending`` as load_budget
    * - C6
      - Overshoots are not reported.
      - minor
-     - Quoted in the README: the falling edge of the step and the peak during the start-up
-       ramp. G is not held at VIN until the bias runs.
-     - step bench (overshoot_mv); startup bench (peak_light_v, peak_heavy_v)
-     - falling edge 101.9 mV at ss_cold, 54.2 to 63.8 mV at the other corners; peak during the
-       10 us ramp 1.417 V (fs_hot, 0.5 mA). The 1 us ramp and the brown-out of the whole
-       regulator were not rerun.
+     - Quoted in the datasheet: the falling edge of the step and the peak during start-up. The
+       clamp now holds A and G at VIN until the bias runs (D2).
+     - step bench (overshoot_mv); startup bench (peak_v) and the startup_peak row
+     - falling edge 31.9 mV (ff_hot) to 107.4 mV (tt); highest output on 1 us and 10 us ramps
+       1.4352 V (ff_hot, no load). A brown-out of the whole regulator was not simulated.
    * - C7
      - Bench figures are ambiguous, and a failed measure keeps its old value.
      - minor
@@ -153,8 +153,8 @@ through ``signoff sim``), unless another run is named.
      - The minimum load is stated: 0.5 mA. The minload bench gives the lowest load that stays in
        the regulation band at each corner.
      - minload bench (no row; the phase margin row holds at 0.5 mA)
-     - 0.44 mA at fs_hot, 0.18 mA at ff_hot, 0 at tt, ss_cold and sf_cold; at no load the output
-       reaches 1.94 V at ff_hot and 1.95 V at fs_hot
+     - 0.18 mA at ff_hot, 0 at the other corners; at no load the clamp holds 1.4346 V at ff_hot
+       and 1.4149 V at fs_hot (D1)
    * - D1
      - Nothing returns the pass's leakage: with no load the output rose to 1.943 V at ff_hot and
        1.948 V at fs_hot, and the lowest load in band was 0.44 mA at fs_hot.
@@ -219,7 +219,7 @@ through ``signoff sim``), unless another run is named.
        loop cannot use reaches it, so the amplifier's standing currents and their mismatch never
        do.
      - clamp_off row (30 samples, five corners); clamp bench
-     - clamp current at most 0.0004 uA in regulation; the level at 10 uA is 8.1 mV at fs_hot
+     - clamp current at most 0.00022 uA in regulation (fs_hot); the level at 10 uA is 8.1 mV at fs_hot
        but 34.5 to 71.6 mV elsewhere (clamp_band in ``signoff/pending``)
    * - N2
      - Below 0.5 mA the loop has about 12 deg of margin at no load.

@@ -20,7 +20,7 @@ ladder are not drawn; the benches simulate their schematics.
      - 28, 11 ports
      - doc/img/nelvo_ea.png
    * - nelvo_buf
-     - 684.7 um²
+     - 1186.4 um²
      - 19, 9 ports
      - doc/img/nelvo_buf.png
    * - nelvo_sre
@@ -64,7 +64,11 @@ to the diode XPD and the others to G, so the diode is spread through the array i
 light-load sense, its sinks and the pull-up bias form a column beside it; rings of different
 devices are kept 0.4 um apart on their centre lines and the gap is filled with plain tap. The
 follower sits in its own n-well ring, whose tap joins its source and is taken to G by one via from
-the G bar. The 1 pF capacitor that holds PU lies over both device columns.
+the G bar. The 1 pF capacitor that holds PU lies over both device columns. Above the pull-up array
+sit the sense enable (the 96 um off follower-type device, whose gate bar joins its VIN ring and
+whose well joins the pull-up well, with its unit sink), the sense switch and, to its right, the
+NMOS capacitor from A onto the sense source; A reaches it in metal1 under the G bar. This row took
+the cell from 684.7 to 1186.4 um².
 
 Enhancer
 --------

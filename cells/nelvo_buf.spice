@@ -31,9 +31,9 @@ XAK NA IADP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.
 * diode of the light-load current, unit sink size
 XND NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pull-up bias: 1.25 fixed units plus 1.5 times the light-load current
-* the quarter above one unit lifts the pole at G at full load, and A stays above 0.15 V (sf, 10 mA)
-XB0 PU NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+* pull-up bias: a fixed 7/8 unit plus 1.5 times the light-load current
+* 7/8 of a unit, so A stays up at sf, -20 C and 10 mA, where the load shift sets the trim yield
+XB0 PU NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=2 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 XBA PU NA VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * quarter-density diode, so the pull-ups run at five times its current
 XPD PU PU VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
@@ -41,7 +41,7 @@ XPD PU PU VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34
 XCP PU VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pull-up, ten copies at the diode's finger width
-* 32 uA at light load with the sense on pulls G to VIN - 0.05 V, 12.5 uA otherwise leaves A its range
+* 32 uA at light load with the sense on pulls G to VIN - 0.05 V, 8.75 uA otherwise leaves A its range
 XU1 G PU VIN VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XU2 G PU VIN VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XU3 G PU VIN VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7

@@ -162,7 +162,7 @@ set row1 [expr {[dict get $nd ringhi] + $gap}]
 set ak [mos ak n $r0 $row1 4 1 4 top]
 tie $ak {0 2 4}
 set iadp [gatebar $ak 0 3]
-set b0 [mos b0 n [expr {[dict get $ak ringright] + $gap}] $row1 2.5 2 2 top]
+set b0 [mos b0 n [expr {[dict get $ak ringright] + $gap}] $row1 1.75 2 2 top]
 tie $b0 {0 2}
 set nbias [gatebar $b0 0 1]
 

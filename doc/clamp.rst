@@ -19,8 +19,9 @@ amplifier's output current (the difference of the input pair's currents, which t
 zero while it regulates) flows through the catch into node B. A sink of about 1/100 unit pulls B
 down. B rises once the caught current exceeds that offset, and drives the gate of the shunt.
 
-The catch sits about 0.21 V below VIN, above A at 0.5 mA at every corner (0.243 V below VIN at
-fs_hot and 0.5 mA, where the catch carries 0.6 times the offset and B stays at 0.05 V). The
+The catch sits about 0.21 V below VIN, above A at 0.5 mA at every corner. A comes closest at fs_hot
+and 0.5 mA, about 0.24 V below VIN, where the catch carries part of the offset current and B stays
+near ground, so the shunt stays off (clamp_off row). The
 output settles where the amplifier, with A at the catch, delivers the offset current, so the
 clamp's level above the regulated output is set by the amplifier's gain near the top of A and by
 the offset current, and its spread by the mismatch of the offset sink and the catch. The
@@ -55,25 +56,25 @@ Results
 -------
 
 Figures from ``signoff sim signoff/nelvo.toml BENCH --corner CORNER --samples 0`` at the five
-corners, the runs of ``make datasheet`` at commit 32983c5, on the extracted core with the clamp,
+corners, the runs of ``make datasheet`` at commit 439bd44, on the extracted core with the clamp,
 pass array, ladder and bias from their schematics (estimated wire loads). The dc bench gives the output and the pass gate at no load, the startup
 bench the highest output on 1 us and 10 us supply ramps, and the clamp bench the rest.
 
 ============================================== ======= ======= ======= ======= =======
 Quantity                                       tt      ss_cold ff_hot  sf_cold fs_hot
 ============================================== ======= ======= ======= ======= =======
-output at no load (V)                          1.4023  1.3995  1.4346  1.3994  1.4149
-VIN less G at no load (mV)                     69.6    294.1   19.6    354.4   36.4
-clamp level, shunt at 10 uA (mV above 0.5 mA)  47.3    53.6    34.5    71.6    8.1
-output with 1.2 mA driven in, clamp fully on   0.982   0.988   0.969   1.006   0.949
-highest output on any supply ramp (V)          1.4081  1.4054  1.4352  1.4089  1.4149
-highest output, release 0.5 mA to no load (V)  1.4336  1.4352  1.5466  1.4275  1.6394
+output at no load (V)                          1.4026  1.3996  1.4345  1.3994  1.4148
+VIN less G at no load (mV)                     69.7    294.1   20.8    354.4   39.4
+clamp level, shunt at 10 uA (mV above 0.5 mA)  47.2    53.5    34.3    71.5    5.2
+output with 1.2 mA driven in, clamp fully on   0.982   0.988   0.968   1.006   0.948
+highest output on any supply ramp (V)          1.4081  1.4054  1.4348  1.4089  1.4147
+highest output, release 0.5 mA to no load (V)  1.4333  1.4351  1.5485  1.4274  1.6390
 ============================================== ======= ======= ======= ======= =======
 
 At tt and the cold corners the pass regulates down to no load by itself and the clamp stays off.
 There the level is the one at which the clamp would catch an overshoot or a current driven into the
-output. With no load at the hot corners the shunt returns the leakage, 156 uA at ff_hot and 452 uA
-at fs_hot.
+output. With no load at the hot corners the shunt returns the leakage, about 160 uA at ff_hot and
+450 uA at fs_hot (operating points of scratch decks on the extracted core).
 
 The clamp is slow to turn on from rest. A load that falls from 0.5 mA to less than the leakage at
 the hot corners lifts the output by up to 0.23 V (fs_hot) for a few microseconds, while B charges
@@ -88,7 +89,8 @@ What the clamp does not reach
 
 The plan asked for 10 uA of shunt current at 5 to 20 mV above the regulated output at every corner
 and mismatch sample, and for the pass gate within a few millivolts of VIN at light load. Only
-fs_hot meets the first (8.1 mV), and the gate stays 20 mV (ff_hot) and 36 mV (fs_hot) below VIN.
+fs_hot meets the first (5.2 mV), and the gate stays 20.8 mV (ff_hot) and 39.4 mV (fs_hot) below
+VIN.
 Both follow from the top of A. The amplifier's PMOS cascode load leaves saturation some 0.35 V
 below VIN at ff_hot, so that moving A from there to the catch takes 13 to 15 mV at FB, and A cannot
 rise far enough to turn the follower fully off. The attempts are in the design failures note.

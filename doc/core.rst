@@ -61,9 +61,10 @@ follows the load:
 
 - a light-load sense NA, two unit sources less IADP/2, carries 4 uA at no load and none above
   about 4 mA;
-- the pull-up's bias is 1.25 unit sinks plus 1.5 times the NA current, into a quarter-density
+- the pull-up's bias is 7/8 of a unit sink plus 1.5 times the NA current, into a quarter-density
   PMOS diode, and ten copies of that diode's fingers pull G up with five times its current: 32 uA
-  at light load with the sense on, 12.5 uA otherwise. A 1 pF capacitor holds the diode's gate to
+  at light load with the sense on, 8.75 uA otherwise. The fixed part keeps A high enough at
+  sf_cold and 10 mA that the load shift there leaves the trim yield above 99 % (doc/failures.rst). A 1 pF capacitor holds the diode's gate to
   VIN while G slews;
 - the shunt at SNS is one unit sink plus four times the NA current. It takes the follower's
   current at light load, so the enhancer's mirror stays off there and does not hold the pass on,
@@ -99,7 +100,8 @@ gate as load) in the README's table; it lies under the 25 MHz of the first plan,
 phase margin with the probe at G is a row and holds at every corner and load.
 
 The planted fault ``enhancer_shunt_open`` leaves the via at the top of the shunt's riser out of
-the enhancer's layout; the extracted regulator then reads 1.5287 V at fs_hot and 0.5 mA.
+the enhancer's layout; the extracted regulator then holds the pass on at light load, and at
+fs_hot the clamp sinks up to 1160 uA while the loop regulates (clamp_off row).
 
 Enhancer comparison
 ~~~~~~~~~~~~~~~~~~~

@@ -147,10 +147,9 @@ Output before and after trim
 Before trim the output at midscale spreads with the amplifier's offset and the mismatch of the
 ladder and bias, and the reference adds its ±3 % (±42 mV at the output). One trim at 27 C, 1.80 V
 and 5 mA brings every part within the band below over the whole supply, temperature and load range.
-Both columns come from the 30 mismatch samples of the accuracy row at each corner, from
-``signoff sim signoff/nelvo.toml trim --corner CORNER --samples 30`` at commit 32983c5 (the trim
-bench's reading at code 16 scaled to the nominal 0.600 V reference, and the eighteen conditions
-after trim). Extracted.
+Both columns come from the 30 mismatch samples of the accuracy row at each corner, from the trim
+bench of ``signoff run signoff/nelvo.toml`` in a clean clone at commit 439bd44 (the reading at code
+16 scaled to the nominal 0.600 V reference, and the eighteen conditions after trim). Extracted.
 
 .. list-table::
    :header-rows: 1
@@ -162,23 +161,23 @@ after trim). Extracted.
    * - tt
      - 1.3800 to 1.4175 V
      - 8.01 mV
-     - 1.3860 to 1.4113 V
+     - 1.3860 to 1.4114 V
    * - ss_cold
-     - 1.3794 to 1.4176 V
+     - 1.3795 to 1.4176 V
      - 8.19 mV
      - 1.3843 to 1.4126 V
    * - ff_hot
      - 1.3803 to 1.4176 V
      - 7.89 mV
-     - 1.3856 to 1.4110 V
+     - 1.3857 to 1.4111 V
    * - sf_cold
      - 1.3789 to 1.4185 V
      - 8.45 mV
-     - 1.3829 to 1.4138 V
+     - 1.3858 to 1.4138 V
    * - fs_hot
-     - 1.3805 to 1.4166 V
+     - 1.3805 to 1.4167 V
      - 7.76 mV
-     - 1.3880 to 1.4163 V
+     - 1.3881 to 1.4190 V
 
 Light load and no load
 ----------------------
@@ -186,28 +185,28 @@ Light load and no load
 The dynamic figures are specified from 0.5 mA. Below it the output holds its level down to no load
 at every corner. At tt and the cold corners the pass regulates the ladder's 3.4 uA by itself. At
 ff_hot and fs_hot the pass leaks more than that with its gate near VIN, and the clamp
-(doc/clamp.rst) returns the leakage through its shunt, 156 uA at ff_hot and 452 uA at fs_hot. The
-output at no load and the gate's distance from VIN are in the table above (dc bench). With no load
-the output stands 34.6 mV above its regulated level at ff_hot and 9 mV at fs_hot, inside the 1.379
-to 1.45 V of the no-load row, and outside the 1.421 V of the regulation band at ff_hot below
-0.18 mA (minload bench).
+(doc/clamp.rst) returns the leakage through its shunt, about 160 uA at ff_hot and 450 uA at
+fs_hot. The output at no load, the gate's distance from VIN and the clamp's level are in the table
+above (dc and clamp benches). With no load the output is 1.4345 V at ff_hot and 1.4148 V at fs_hot,
+inside the 1.379 to 1.45 V of the no-load row, and below 0.18 mA at ff_hot it stands above the
+1.421 V of the regulation band (minload bench).
 
-Phase margin thins below 0.5 mA. With no load the probe at FB reads 19.2 deg at tt, 15.7 deg at
+Phase margin thins below 0.5 mA. With no load the probe at FB reads 20.6 deg at tt, 15.8 deg at
 ss_cold and 13.3 deg at sf_cold, where the pass carries only the ladder's current; at ff_hot and
-fs_hot, where the clamp holds the output, it reads 68.0 and 90.5 deg (``signoff sim
+fs_hot, where the clamp holds the output, it reads 69.1 and 92.1 deg (``signoff sim
 signoff/nelvo.toml loop --corner CORNER --samples 0 --at iload=0.0``, extracted). A step from no
 load to 10 mA in 1 us undershoots by 340 mV at tt, 265 mV at ff_hot and 137 mV at fs_hot (a scratch
 deck on the extracted core, outside the project's benches), and a release from 0.5 mA to no load
-lifts the output to 1.546 V at ff_hot and 1.639 V at fs_hot for a few microseconds while the clamp
+lifts the output to 1.549 V at ff_hot and 1.639 V at fs_hot for a few microseconds while the clamp
 turns on (clamp bench). A tile that idles below 0.5 mA and must keep the dynamic figures should
 keep a bleed load of 0.5 mA on VOUT.
 
 Overshoots and start-up
 -----------------------
 
-On the falling edge of the load step (10 to 0.5 mA in 1 us) the output overshoots by 31.9 mV at
-ff_hot to 107.4 mV at tt (step bench). On supply ramps of 1 us and 10 us from zero, at no load and
-at 0.5 mA, the output never exceeds its own no-load level: 1.4352 V at ff_hot and 1.4149 V at fs_hot
+On the falling edge of the load step (10 to 0.5 mA in 1 us) the output overshoots by 31.7 mV at
+ff_hot to 107.0 mV at tt (step bench). On supply ramps of 1 us and 10 us from zero, at no load and
+at 0.5 mA, the output never exceeds its own no-load level: 1.4348 V at ff_hot and 1.4147 V at fs_hot
 (startup bench, startup_peak row). While the bias is not yet running, the clamp holds the
 amplifier output and the pass gate at VIN, so the output stays at zero until the loop can control
 it. On the bias block alone every ramp from 1 us to 100 ms and a 20 us dip to 0.9 V start the core
@@ -248,7 +247,7 @@ the external 1 nF. doc/model.rst gives its equations and parameters. The model b
 each corner from transistor runs of the whole regulator and compares the two at all 32 codes at
 0.5 and 10 mA, at the line and temperature points and at the dropout point.
 
-.. list-table:: Model against transistors (``signoff sim signoff/nelvo.toml model --corner CORNER``)
+.. list-table:: Model against transistors (model bench of ``signoff run signoff/nelvo.toml`` at commit 439bd44)
    :header-rows: 1
 
    * - Corner
@@ -256,25 +255,25 @@ each corner from transistor runs of the whole regulator and compares the two at 
      - Undershoot, transistors
      - Undershoot, model
    * - tt
-     - 0.12 mV
-     - 54.8 mV
-     - 54.7 mV
+     - 0.06 mV
+     - 102.2 mV
+     - 100.3 mV
    * - ss_cold
-     - 0.23 mV
-     - 43.0 mV
-     - 42.9 mV
+     - 0.19 mV
+     - 94.2 mV
+     - 93.6 mV
    * - ff_hot
-     - 0.25 mV
-     - 81.2 mV
-     - 81.1 mV
+     - 0.55 mV
+     - 81.9 mV
+     - 81.9 mV
    * - sf_cold
-     - 0.95 mV
-     - 41.6 mV
-     - 41.5 mV
+     - 0.80 mV
+     - 82.2 mV
+     - 82.2 mV
    * - fs_hot
-     - 0.54 mV
-     - 110.8 mV
-     - 112.1 mV
+     - 0.79 mV
+     - 113.6 mV
+     - 115.2 mV
 
 Yield on the model
 ------------------
@@ -284,7 +283,7 @@ within ±3 %, offset and load shift drawn with sigmas measured at that corner on
 with the kit's mismatch, and ±1 mV of reading error (doc/trim.rst). A part counts when it is
 accepted and stays within 1.400 V ±21 mV over 1.65 to 1.95 V, -20 to 85 C and 0.5 to 10 mA.
 
-.. list-table:: Trim yield (``signoff sim signoff/nelvo.toml yield --corner CORNER``, model)
+.. list-table:: Trim yield (yield bench of ``signoff run signoff/nelvo.toml`` at commit 439bd44, model)
    :header-rows: 1
 
    * - Corner
@@ -296,30 +295,30 @@ accepted and stays within 1.400 V ±21 mV over 1.65 to 1.95 V, -20 to 85 C and 0
    * - tt
      - 100 %
      - 0
-     - 15.9 mV
-     - 5.03 mV
-     - 3.92 mV
+     - 16.7 mV
+     - 5.49 mV
+     - 4.04 mV
    * - ss_cold
      - 100 %
      - 0
-     - 17.1 mV
-     - 5.18 mV
-     - 4.30 mV
+     - 18.1 mV
+     - 5.65 mV
+     - 4.44 mV
    * - ff_hot
      - 100 %
      - 0
-     - 14.6 mV
-     - 4.94 mV
-     - 3.58 mV
+     - 14.9 mV
+     - 5.39 mV
+     - 3.67 mV
    * - sf_cold
-     - 99.4 %
+     - 99.2 %
      - 0
-     - 24.2 mV
-     - 5.48 mV
-     - 4.29 mV
+     - 23.6 mV
+     - 5.94 mV
+     - 4.41 mV
    * - fs_hot
      - 100 %
      - 0
-     - 20.5 mV
-     - 4.71 mV
-     - 3.58 mV
+     - 20.6 mV
+     - 5.13 mV
+     - 3.69 mV

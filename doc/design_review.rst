@@ -6,8 +6,9 @@ at the kit's skewed corners (C1 to C8), six on the built regulator (D1 to D6) an
 of the output clamp (N1, N2 and N4). Each is a case that breaks, or would break, the
 regulator. The table gives its severity, the fix in the design, the test or run that covers it and
 the figure that run gives. Figures are those of the drawn and extracted core at the five corners
-tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at commit 32983c5
-(each bench once at each corner through ``signoff sim --samples 0``), unless another run is named.
+tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at commit 439bd44
+(each bench once at each corner through ``signoff sim --samples 0``), and rows over mismatch from
+``signoff run signoff/nelvo.toml`` in a clean clone at the same commit, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,7 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - Plain Miller compensation, Cc from VOUT to A. The pole at G is set against the Miller
        loop's crossing.
      - loop bench, probe at FB and at G, at 0.5 and 10 mA, every corner; step bench settling
-     - phase margin at G 56.6 deg or more (ff_hot, 0.5 mA); settling 7.36 mV or less (fs_hot)
+     - phase margin at G 56.6 deg or more (ff_hot, 0.5 mA); settling 6.81 mV or less (fs_hot)
    * - R2
      - No fixed unity-gain frequency meets both supply rejection at ss_cold (10 mA) and phase
        margin at ff_hot (0.5 mA).
@@ -35,7 +36,7 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - Adaptive bias: a 1:800 pass replica adds its current to the tail and half of it to each
        folding sink.
      - psr and phase_margin rows at every corner
-     - psr 41.9 dB or more (fs_hot, ``signoff sim signoff/nelvo.toml psr --corner CORNER --at vdd=1.8``); phase margin at FB 63.0 deg or more (ff_hot, 0.5 mA)
+     - psr 41.9 dB or more (fs_hot, ``signoff sim signoff/nelvo.toml psr --corner CORNER --at vdd=1.8``); phase margin at FB 63.3 deg or more (ff_hot, 0.5 mA)
    * - R3
      - With the follower's well at VIN, body effect adds about 0.19 V at ss_cold and 10 mA, and
        the pass loses its gate drive.
@@ -59,7 +60,7 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - serious
      - trimsteps runs at 0.5 mA; the model gets a dropout limit.
      - trim_step and trim_span at ss_cold; model_match at code 31, 10 mA, ss_cold
-     - steps 4.87 to 6.90 mV, span 81.0 mV or more (fs_hot); model_match in the README
+     - steps 5.03 to 6.90 mV, span 84.4 mV or more (fs_hot); model_match in the README
    * - R6
      - A follower pole at four times the unity-gain frequency leaves a closed-loop pair with
        damping 0.37 that a probe at FB does not show.
@@ -73,7 +74,7 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - minor
      - The follower and enhancer are sized for the larger gate capacitance.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 71.2 deg at ss_cold and 10 mA
+     - phase margin at G 65.8 deg at ss_cold and 10 mA
    * - R8
      - Kind models judges no layout, so the locked configuration alone never checks the drawn
        core.
@@ -90,28 +91,27 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        at ss_cold and 10 mA, and the unit current there is 1.5 uA rather than 1 uA. A scaled
        replica pull-up is not used, because it lowers A at ss_cold by 59 mV.
      - loop bench with the probe at G, ss_cold, 10 mA
-     - phase margin at G 71.2 deg at ss_cold and 10 mA
+     - phase margin at G 65.8 deg at ss_cold and 10 mA
    * - C2
      - At fs, 85 C, 1.95 V and 0.5 mA the gate drive could not turn the pass off far enough: the
        output read 1.448 V, the trim at 27 C could not correct it, and the step from there
        undershot by 198 mV.
      - serious
      - A light-load sense (two unit sources less IADP/2) makes the pull-up strong at light load,
-       32 uA, and lets it fall to 12.5 uA above about 4 mA; it also feeds a shunt at SNS that keeps
+       32 uA, and lets it fall to 8.75 uA above about 4 mA; it also feeds a shunt at SNS that keeps
        the enhancer's mirror off at light load. fs_hot is a locked corner.
      - regulation, accuracy, undershoot and settling at fs_hot; minload bench at every corner
-     - 1.4060 V at fs_hot and 0.5 mA; accuracy 1.3880 to 1.4163 V at fs_hot (30 samples,
-       ``signoff sim signoff/nelvo.toml trim --corner fs_hot --samples 30``); undershoot 105.2 mV;
+     - 1.4087 V at fs_hot and 0.5 mA; accuracy 1.3881 to 1.4190 V at fs_hot (30 samples);
+       undershoot 113.6 mV;
        lowest load in band 0.18 mA at ff_hot, none needed at the other four corners
    * - C3
      - At sf, -20 C, 1.65 V, passives low and 10 mA the output read 1.3688 V with A at 0.098 V.
      - serious
-     - The same pull-up, at 12.5 uA at full load, and a 5 um follower keep the follower's drop
+     - The same pull-up, at 8.75 uA at full load, and a 5 um follower keep the follower's drop
        small, so A stays up. sf_cold is a locked corner.
      - regulation and accuracy at sf_cold; block_buf (A for 10 mA at least 0.15 V)
-     - 1.3895 V at sf_cold and 10 mA; A 0.164 V for 10 mA (block_buf, ``signoff run
-       signoff/nelvo_core.toml``); accuracy 1.3829 to 1.4138 V at sf_cold (30 samples,
-       ``signoff sim signoff/nelvo.toml trim --corner sf_cold --samples 30``)
+     - 1.3917 V at sf_cold and 10 mA; A 0.179 V for 10 mA (block_buf, ``signoff run
+       signoff/nelvo_core.toml``); accuracy 1.3858 to 1.4138 V at sf_cold (30 samples)
    * - C4
      - The start-up injectors acted only while a capacitor held START low, so on ramps of 1 ms or
        longer the core left the zero-current state only through leakage.
@@ -130,15 +130,15 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - accuracy, 30 samples at five corners; dc with 300 samples at ff_hot and fs_hot, outside CI
      - shift -16.0 to +19.8 mV at ff_hot and -26.4 to +10.1 mV at fs_hot, sigma 5.6 mV at both,
        on the circuit before the output clamp (doc/crossings.rst, not repeated); nominal shift now
-       9.3 mV at sf_cold; outside the budget, listed in ``signoff/pending`` as load_budget
+       7.1 mV at sf_cold; outside the budget, listed in ``signoff/pending`` as load_budget
    * - C6
      - Overshoots are not reported.
      - minor
      - Quoted in the datasheet: the falling edge of the step and the peak during start-up. The
        clamp now holds A and G at VIN until the bias runs (D2).
      - step bench (overshoot_mv); startup bench (peak_v) and the startup_peak row
-     - falling edge 31.9 mV (ff_hot) to 107.4 mV (tt); highest output on 1 us and 10 us ramps
-       1.4352 V (ff_hot, no load). A brown-out of the whole regulator was not simulated.
+     - falling edge 31.7 mV (ff_hot) to 107.0 mV (tt); highest output on 1 us and 10 us ramps
+       1.4348 V (ff_hot, no load). A brown-out of the whole regulator was not simulated.
    * - C7
      - Bench figures are ambiguous, and a failed measure keeps its old value.
      - minor
@@ -153,8 +153,8 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - The minimum load is stated: 0.5 mA. The minload bench gives the lowest load that stays in
        the regulation band at each corner.
      - minload bench (no row; the phase margin row holds at 0.5 mA)
-     - 0.18 mA at ff_hot, 0 at the other corners; at no load the clamp holds 1.4346 V at ff_hot
-       and 1.4149 V at fs_hot (D1)
+     - 0.18 mA at ff_hot, 0 at the other corners; at no load the clamp holds 1.4345 V at ff_hot
+       and 1.4148 V at fs_hot (D1)
    * - D1
      - Nothing returns the pass's leakage: with no load the output rose to 1.943 V at ff_hot and
        1.948 V at fs_hot, and the lowest load in band was 0.44 mA at fs_hot.
@@ -163,9 +163,9 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        amplifier output with a current offset.
      - noload row (dc bench) and clamp_off row (trim bench, 30 samples), five corners; clamp
        bench
-     - no-load output 1.4346 V (ff_hot) and 1.4149 V (fs_hot); lowest load in band 0.18 mA at
+     - no-load output 1.4345 V (ff_hot) and 1.4148 V (fs_hot); lowest load in band 0.18 mA at
        ff_hot and none at the other corners (minload); with 1.2 mA driven in the clamp holds
-       0.949 to 1.006 V
+       0.948 to 1.006 V
    * - D2
      - The output followed a 1 us supply ramp to 1.925 V at ff_hot, because the pass conducts
        before the bias runs.
@@ -173,17 +173,19 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - While START is low, the clamp holds A and G at VIN, so the follower and the enhancer stay
        off and the output waits for the bias.
      - startup_peak row (1 us and 10 us ramps, no load and 0.5 mA)
-     - highest output 1.4352 V (ff_hot, no load, the clamp's own level); 1.4149 V at fs_hot
+     - highest output 1.4348 V (ff_hot, no load, the clamp's own level); 1.4147 V at fs_hot
    * - D3
      - The phase margin had 0.5 deg of room at ss_cold and 0.5 mA, and three crossings missed
        50 deg.
      - serious
-     - The pull-up's fixed bias rose from 1 to 1.25 units, and the light-load sense runs only at
-       the hot corners (D6).
+     - The light-load sense runs only at the hot corners, with a capacitor that slows it there
+       (D6). A pull-up bias of 1.25 units also lifted the ss_1v95_cold crossing at 10 mA, but cost
+       trim yield at sf_cold, so the bias is 7/8 unit (doc/failures.rst).
      - phase_margin row at five corners; ``scripts/crossings.py --jobs 3 --out build/crossings``
        (doc/crossings.rst)
-     - 56.6 deg or more at 0.5 and 10 mA (ff_hot, 0.5 mA, probe at G); 53.8 deg or more at every
-       crossing and load
+     - 56.6 deg or more at 0.5 and 10 mA (ff_hot, 0.5 mA, probe at G); at the crossings see
+       doc/crossings.rst, where ss_1v95_cold at 10 mA misses 50 deg (crossing_phase_margin in
+       ``signoff/pending``)
    * - D4
      - ``make`` on a fresh clone ran the benches before the layout existed, printed "not
        measured" for every row and exited 0.
@@ -197,7 +199,7 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - minor
      - Quoted. The clamp turns on too slowly to catch it.
      - step bench (overshoot_mv)
-     - 31.9 mV (ff_hot) to 107.4 mV (tt)
+     - 31.7 mV (ff_hot) to 107.0 mV (tt)
    * - D6
      - Under mismatch the margin at G fell to 33.7 deg at ss_cold and 0.5 mA. The light-load
        sense, two unit sources less IADP/2, closes a fast loop around G through the replica, and
@@ -208,9 +210,8 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        capacitor from A onto its source slows it there (doc/core.rst).
      - phase_margin_mismatch row (0.5 mA, 30 samples, five corners); phase_margin_load row (1, 2
        and 5 mA)
-     - 53.5 deg or more over 30 samples (ff_hot, ``signoff sim signoff/nelvo.toml loop --corner
-       ff_hot --at iload=0.0005 --samples 30 -j 3`` at 74ad1b0); 61.6 deg or more at 1 to 5 mA
-       (ff_hot, 1 mA, probe at G)
+     - 53.5 deg or more over 30 samples (ff_hot); 61.4 deg or more at 1 to 5 mA (ff_hot, 1 mA,
+       probe at G)
    * - N1
      - A clamp with its own input pair on FB sits 8.7 mV sigma from the trimmed output, so that
        39 % of parts fall outside a 5 to 20 mV band.
@@ -219,16 +220,16 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        loop cannot use reaches it, so the amplifier's standing currents and their mismatch never
        do.
      - clamp_off row (30 samples, five corners); clamp bench
-     - clamp current at most 0.00022 uA in regulation (fs_hot); the level at 10 uA is 8.1 mV at fs_hot
-       but 34.5 to 71.6 mV elsewhere (clamp_band in ``signoff/pending``)
+     - clamp current at most 0.0036 uA in regulation (fs_hot); the level at 10 uA is 5.2 mV at
+       fs_hot but 34.3 to 71.5 mV elsewhere (clamp_band in ``signoff/pending``)
    * - N2
      - Below 0.5 mA the loop has about 12 deg of margin at no load.
      - serious
      - The dynamic rows keep the 0.5 mA minimum load; the clamp holds the level below it; the
        datasheet quotes the margin at no load.
      - ``signoff sim signoff/nelvo.toml loop --corner CORNER --samples 0 --at iload=0.0``
-     - 19.2 deg (tt), 15.7 deg (ss_cold) and 13.3 deg (sf_cold) with the probe at FB; at ff_hot
-       and fs_hot the clamp holds the output and the probe at FB reads 68.0 and 90.5 deg
+     - 20.6 deg (tt), 15.8 deg (ss_cold) and 13.3 deg (sf_cold) with the probe at FB; at ff_hot
+       and fs_hot the clamp holds the output and the probe at FB reads 69.1 and 92.1 deg
    * - N4
      - A clamp input pair on FB would cost the locked phase margin.
      - serious

@@ -192,7 +192,7 @@ Clamp level above its target at the cold and ff corners
 -------------------------------------------------------
 
 The plan asked for the shunt to sink 10 uA 5 to 20 mV above the regulated output at every corner.
-The present clamp gives 8.1 mV at fs_hot, 34.5 mV at ff_hot and 47 to 72 mV at tt and the cold
+The present clamp gives 5.2 mV at fs_hot, 34.3 mV at ff_hot and 47 to 72 mV at tt and the cold
 corners (clamp bench). The cause is the top of A: the amplifier's PMOS cascode load leaves
 saturation about 0.35 V below VIN at ff_hot, so its gain falls there, and reaching a catch 0.21 V
 below VIN takes 13 to 15 mV at FB. The catch cannot sit lower, because A stands 0.243 V below VIN
@@ -208,7 +208,7 @@ at fs_hot and 0.5 mA. Three attempts were recorded:
   benches with the amplifier from its schematic). It was not kept.
 
 The band stays open in ``signoff/pending`` as clamp_band. The gate's distance from VIN at no load,
-20 mV at ff_hot and 36 mV at fs_hot, has the same cause and stays open as gate_top.
+20.8 mV at ff_hot and 39.4 mV at fs_hot, has the same cause and stays open as gate_top.
 
 Start-up hold on the pass gate alone
 ------------------------------------
@@ -218,7 +218,7 @@ On a 1 us ramp the output still followed VIN to 1.58 V at fs_hot, and widening t
 made it worse (1.67 V). Without bias, Cc drags A up with VOUT only, so A stays far below G, the
 follower conducts and the enhancer mirror pulls G down harder than the hold pulls it up. A second
 hold on A keeps the follower off, and the highest output on any ramp is now the no-load level
-(1.4149 V at fs_hot, 1.4348 V at ff_hot).
+(1.4147 V at fs_hot, 1.4348 V at ff_hot).
 
 Offset sink without an operating point
 --------------------------------------
@@ -234,3 +234,28 @@ An NMOS on B, gated by SNS, was tried to turn the shunt off faster when the load
 steps from no load to 10 mA at tt, ff_hot and fs_hot gave the same undershoot with and without it
 (300.0, 257.7 and 135.5 mV), because the shunt current falls with the first dip of VOUT through
 the Miller capacitor. It was not kept.
+
+Trim yield lost to the pull-up's bias at sf_cold
+------------------------------------------------
+
+Raising the pull-up's fixed bias from 1 to 1.25 units lifted the pole at G at full load and took the
+ss_1v95_cold crossing at 10 mA from 49.7 to 53.6 deg, and the undershoot at fs_hot fell to
+105.2 mV. But the follower then drops more at 10 mA, A sits lower at sf_cold, where the amplifier's
+gain is already falling, and the load shift there grew from 7.3 to 9.3 mV. The yield bench, which
+draws the load shift of its 500 model parts around that figure, gave 97.6 % at sf_cold against the
+specification's 99 % (``signoff sim signoff/nelvo.toml yield --corner sf_cold``). With the bias at
+1 unit it gave 98.4 %, at 3/4 unit 99.6 % with 116.9 mV of undershoot at fs_hot and 43.5 deg at the
+crossing, and at 7/8 unit 99.2 % with 113.6 mV and 47.1 deg. The bias is 7/8 unit, because the
+yield is the specification's row. The undershoot against its earlier 110.9 mV and the crossing
+margin stay open in ``signoff/pending``. A pull-up bias that rises only where the light-load sense
+is on (the hot corners, where the undershoot is set) would separate the two, and is not built.
+
+Planted fault caught by no row once the clamp was in
+----------------------------------------------------
+
+The fault ``enhancer_shunt_open`` leaves the enhancer's shunt unconnected, so the mirror holds the
+pass on at light load. It used to take the output to 1.5287 V at fs_hot and 0.5 mA and fail the
+regulation row. With the clamp the output stays at 1.4128 V there, so the regulation row no longer
+failed and the first clean CI run of this work ended SIGNOFF FAIL in its faults group. What the
+fault now does is make the clamp fight the loop, up to 1160 uA at fs_hot (trim bench on a patched
+copy), so it is planted against the clamp_off row.

@@ -86,4 +86,6 @@ Planted layout fault
 ``signoff run signoff/nelvo_core.toml`` builds the patched copy with ``make layout`` and its LVS
 must fail (group faults). ``tests/faults/enhancer_shunt_open.patch`` leaves out the via at the top of
 the shunt drains' riser in the enhancer; in ``signoff/nelvo.toml``, which simulates the extracted
-core, it must fail the regulation row.
+core, it must fail the clamp_off row. Before the clamp it failed the regulation row (1.5287 V at
+fs_hot and 0.5 mA); the clamp now holds the output at 1.4128 V there, and instead sinks up to
+1160 uA while the loop regulates (trim bench at fs_hot on a patched copy).

@@ -3,7 +3,7 @@
 * catch at the top of A
 * gate on PBIAS, so it carries a unit/4 only with A at VIN and falls e-fold for each 59 mV
 * below (85 C); it takes the amplifier's output current once A stands about 0.21 V below VIN,
-* above A at 0.5 mA at every corner; A comes closest at fs_hot, about 0.24 V below VIN
+* above A at 0.5 mA at every corner; A comes closest at fs_hot, about 0.25 V below VIN
 XCB B PBIAS A VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * current offset, 1/100 unit

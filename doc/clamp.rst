@@ -20,7 +20,7 @@ zero while it regulates) flows through the catch into node B. A sink of about 1/
 down. B rises once the caught current exceeds that offset, and drives the gate of the shunt.
 
 The catch sits about 0.21 V below VIN, above A at 0.5 mA at every corner. A comes closest at fs_hot
-and 0.5 mA, about 0.24 V below VIN, where the catch carries part of the offset current and B stays
+and 0.5 mA, about 0.25 V below VIN (``scripts/oppoint.py fs_hot 0.0005``, schematic), where the catch carries part of the offset current and B stays
 near ground, so the shunt stays off (clamp_off row). The
 output settles where the amplifier, with A at the catch, delivers the offset current, so the
 clamp's level above the regulated output is set by the amplifier's gain near the top of A and by

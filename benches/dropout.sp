@@ -3,7 +3,7 @@ nelvo dropout at 10 mA, midscale
 .include cells/nelvo.spice
 
 .include benches/sources.sp
-xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
+xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo
 CL vout 0 1n
 IL vout 0 10m
 

@@ -4,7 +4,7 @@ nelvo ground current at 0.5 mA
 
 .include benches/sources.sp
 VG vss 0 0
-xdut vin vss vout vref t4 t3 t2 t1 t0 nelvo
+xdut vin vss vout vref t4 t3 t2 t1 t0 ret nelvo
 CL vout 0 1n
 IL vout 0 0.5m
 

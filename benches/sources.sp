@@ -15,3 +15,7 @@ RT3 t3s t3 1k
 RT2 t2s t2 1k
 RT1 t1s t1 1k
 RT0 t0s t0 1k
+* retention pin at the supply's level times retc, low unless a bench sets retc to 1
+VRETC retc 0 0
+BRET rets 0 v=v(vsup)*v(retc)
+RRET rets ret 1k

@@ -3,7 +3,7 @@ nelvo start-up from a 10 us supply ramp
 .include cells/nelvo.spice
 
 .include benches/sources.sp
-xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
+xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo
 CL vout 0 1n
 RL vout 0 2.8k
 

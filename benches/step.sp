@@ -3,7 +3,7 @@ nelvo load step 0.5 to 10 mA with 1 us edges
 .include cells/nelvo.spice
 
 .include benches/sources.sp
-xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo
+xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo
 CL vout 0 1n
 IL vout 0 pwl(0 0.5m 5u 0.5m 6u 10m 16u 10m 17u 0.5m 27u 0.5m)
 

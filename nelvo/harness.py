@@ -116,7 +116,7 @@ def netlist(setup, title, load="dc 0.5m", header=None):
         *(f'.include "{path}"' for path in setup.upper),
         f'.include "{SOURCES}"',
         "",
-        "xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo",
+        "xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo",
         f"CL vout 0 {LOAD_CAP}",
         f"IL vout 0 {load}",
         "",

@@ -58,7 +58,7 @@ def deck(corner, load, supply, listed, temperature=None):
         "rr vrefs vref 20k",
         "rt4 vsup t4 1k",
         *(f"rt{bit} t{bit} 0 1k" for bit in range(4)),
-        "xdut vin 0 vout vref t4 t3 t2 t1 t0 nelvo",
+        "xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo",
         "cl vout 0 1n",
         f"il vout 0 {load}",
         ".control",

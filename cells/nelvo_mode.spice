@@ -10,16 +10,16 @@ XGC RSG VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * tap moves; the first inverter is skewed high
 XFN RSG RET FN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFM FN RSGH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH1 RSGB RSG VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XH2 RSGB RSG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1 RSGB RSG VIN VIN sky130_fd_pr__pfet_01v8 W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XH2 RSGB RSG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH3 RSGH RSGB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH4 RSGH RSGB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias timing: y falls on a 1/24 unit sink into 0.9 pF once RET rises and rises at once when it
-* falls, so the bias drops after the tap has moved and returns before it moves back
+* entry timing: y falls on a 1/16 unit sink into 0.9 pF once RET rises, and rises at once when it
+* falls
 XYP Y RET VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XYN Y RET YN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XYL YN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XYL YN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XYC Y VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * leakage sense: an off pfet like the follower's against 1/8 unit; HOT where the fast pfets leak at
 * 85 C more than the low-power amplifier carries, and there the bias stays up in retention
@@ -30,26 +30,47 @@ XKN1 LKB LK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42
 XKP2 HOT LKB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKN2 HOT LKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* low power: y low and not HOT; the nor is skewed low, so the bias waits for the entry clamp below
-XIP RLPM Y VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias timing: z falls on a 1/32 unit sink into 0.5 pF once the entry clamp has ended, and rises
+* at once with y, so the active loop settles before the bias drops and the bias returns before
+* the tap moves back
+XZP Z YB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZN Z YB ZN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZL ZN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZC Z VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* buffer low power first: z below a high threshold and not HOT, so the active amplifier takes up
+* the step of G before it drops too
+XWP1 ZH Z VIN VIN sky130_fd_pr__pfet_01v8 W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWN1 ZH Z VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWP2 ZHB ZH VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWN2 ZHB ZH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWP3 RLBM ZHB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWP4 RLB HOT RLBM VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWN3 RLB ZHB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWN4 RLB HOT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWP5 ACB RLB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWN5 ACB RLB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* amplifier low power last: z low and not HOT
+XIP RLPM Z VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP2 RLP HOT RLPM VIN sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN RLP Y VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN RLP Z VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN2 RLP HOT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAP ACT RLP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAN ACT RLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* entry clamp: from the rise of RET until y falls through its threshold, a catch on A like the
-* clamp's, 16 times wider and with no miller capacitor, feeds a 1:100 mirror from VOUT, so that
+* entry clamp: from the rise of RET until y falls through 1.2 V, a catch on A like the
+* clamp's, 64 times its width over length and with no miller capacitor, feeds a 1:100 mirror from VOUT, so that
 * with no load the output follows the tap down as fast as the active loop asks, and no further
-XBH1 YB Y VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBH2 YB Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBH1 YB Y VIN VIN sky130_fd_pr__pfet_01v8 W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBH2 YB Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBH3 BLE YB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBH4 BLE YB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEP1 ENB RET VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEP2 ENB BLE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEN1 ENB RET ENM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEN2 ENM BLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XQC QS PBIAS A VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XQC QS PBIAS A VIN sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 XQS Q ENB QS VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQR Q ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQD Q Q VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,18 +91,18 @@ XRB4 PRB PRB VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd
 * in the active range the legs rest at the rails, so that no node of theirs floats
 XRZ1 NRE ACT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRZ2 PRE RLP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRZ3 NRB ACT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRZ4 PRB RLP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRZ3 NRB ACB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRZ4 PRB RLB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias lines, the unit lines in the active range and the retention legs in retention
 XMN1 NEA ACT NBIAS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 NEA RLP NRE VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 NBU ACT NBIAS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN4 NBU RLP NRB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 NBU ACB NBIAS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4 NBU RLB NRB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP1 PEA RLP PBIAS VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 PEA ACT PRE VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3 PBU RLP PBIAS VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP4 PBU ACT PRB VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 PBU RLB PBIAS VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 PBU ACB PRB VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica divider: in retention a diode 15 times the amplifier's joins IADP, so the adaptive
 * bias falls with the fixed bias and its mirror error stays under the folding margin
@@ -91,4 +112,5 @@ XDV DIV DIV VSS VSS sky130_fd_pr__nfet_01v8 W=480 L=1 nf=60 ad=69.6 as=70.7 pd=4
 * wire loads
 CWR RSG VSS 5f
 CWY Y VSS 2f
+CWZ Z VSS 2f
 .ends

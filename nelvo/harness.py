@@ -63,6 +63,7 @@ class Point:
     temp: float
     load: float
     vref: float = REFERENCE_V
+    ret: int = 0
 
 
 def settings(environ):
@@ -157,6 +158,23 @@ def op_lines(points):
 RAMP_S = 10e-6
 PLATEAU_S = 50e-6
 STEP_S = 1e-6
+# the first plateau in retention holds the entry, which the slow low-power loop ends
+ENTRY_S = 100e-6
+
+
+def ramp_schedule(points):
+    """Corner times of a ramp run over points and the time each point is read."""
+    times, reads = [], []
+    t = 0.0
+    for index, point in enumerate(points):
+        if index:
+            t += RAMP_S
+        times.append(t)
+        entry = point.ret and (index == 0 or not points[index - 1].ret)
+        t += ENTRY_S if entry else PLATEAU_S
+        times.append(t)
+        reads.append(t)
+    return times, reads
 
 
 def ramp_lines(points, first=0):
@@ -169,20 +187,12 @@ def ramp_lines(points, first=0):
     head = points[0]
     if any((p.code, p.vref, p.temp) != (head.code, head.vref, head.temp) for p in points):
         raise BenchError("the points of a ramp run differ in code, reference or temperature")
-    times, supply, load, reads = [], [], [], []
-    t = 0.0
-    for index, point in enumerate(points):
-        if index:
-            t += RAMP_S
-        times.append(t)
-        supply.append(point.vin)
-        load.append(point.load)
-        t += PLATEAU_S
-        times.append(t)
-        supply.append(point.vin)
-        load.append(point.load)
-        reads.append(t)
-    stop = t + 2 * STEP_S
+    times, reads = ramp_schedule(points)
+    twice = [point for point in points for _ in range(2)]
+    supply = [point.vin for point in twice]
+    load = [point.load for point in twice]
+    mode = [point.ret for point in twice]
+    stop = reads[-1] + 2 * STEP_S
 
     def pwl(values):
         return " ".join(f"{time:.9g} {value:g}" for time, value in zip(times, values))
@@ -193,6 +203,7 @@ def ramp_lines(points, first=0):
         f"option temp={head.temp:g}",
         f"alter @vs[pwl] = [ {pwl(supply)} ]",
         f"alter @il[pwl] = [ {pwl(load)} ]",
+        f"alter @vretc[pwl] = [ {pwl(mode)} ]",
         "destroy all",
         f"tran {STEP_S:g} {stop:.9g} 0 {STEP_S:g}",
     ]

@@ -6,7 +6,7 @@ import sys
 
 from nelvo import trim
 from nelvo.harness import (REFERENCE_V, BenchError, Point, Session, measure, parse_points, ramp_deck,
-                           settings)
+                           ramp_schedule, settings)
 
 REFERENCE_SPREAD = 0.03
 
@@ -17,6 +17,14 @@ TRIM_LOAD_A = 0.005
 SUPPLIES_V = (1.65, 1.80, 1.95)
 TEMPERATURES_C = (-20.0, 27.0, 85.0)
 LOADS_A = (0.0005, 0.010)
+
+# retention, read after the active points at the two ends of the temperature range and of the
+# supply, no load and then 1 mA after each entry; the supply moves in the active range between
+# the two entries, because the low-power loop recovers from a supply step only slowly
+RETENTION_TEMPERATURES_C = (-20.0, 85.0)
+RETENTION_SUPPLIES_V = (1.95, 1.65)
+RETENTION_LOADS_A = (0.0, 0.001)
+BETWEEN_LOAD_A = 0.0005
 
 CODES = range(trim.LOWEST_CODE, trim.HIGHEST_CODE + 1)
 
@@ -79,29 +87,46 @@ def run_procedure(simulate, setup, vref):
 def record(setup, vref, result, conditions, values):
     lines = [f"vref {vref:.6f}", f"result code {result.code} accepted {result.accepted} {result.reason}".rstrip()]
     lines += [f"reading code {code} {volts:.6f}" for code, volts in sorted(result.readings.items())]
-    lines += [f"condition vin {point.vin:g} temp {point.temp:g} load {point.load:g} vout {volts:.6f}"
-              for point, volts in zip(conditions, values)]
+    lines += [f"condition {'retention' if point.ret else 'active'} vin {point.vin:g} temp {point.temp:g} "
+              f"load {point.load:g} vout {volts:.6f}" for point, volts in zip(conditions, values)]
     (setup.folder / "trim.txt").write_text("\n".join(lines) + "\n")
 
 
+def active_points(code, vref, temp):
+    # through the supplies with the load going up and down in turn, so that one
+    # of them changes at a time
+    points = []
+    for turn, vin in enumerate(SUPPLIES_V):
+        loads = LOADS_A if turn % 2 == 0 else LOADS_A[::-1]
+        points += [Point(code, vin, temp, load, vref) for load in loads]
+    return points
+
+
+def retention_points(code, vref, temp):
+    points = []
+    for turn, vin in enumerate(RETENTION_SUPPLIES_V):
+        if turn:
+            points.append(Point(code, vin, temp, BETWEEN_LOAD_A, vref))
+        points += [Point(code, vin, temp, load, vref, ret=1) for load in RETENTION_LOADS_A]
+    return points
+
+
 def ramp_groups(code, vref):
-    # one ramp run a temperature, through the supplies with the load going up
-    # and down in turn, so that one of them changes at a time
+    # one ramp run a temperature: the active points, then the retention points where read
     groups = []
     for temp in TEMPERATURES_C:
-        group = []
-        for turn, vin in enumerate(SUPPLIES_V):
-            loads = LOADS_A if turn % 2 == 0 else LOADS_A[::-1]
-            group += [Point(code, vin, temp, load, vref) for load in loads]
+        group = active_points(code, vref, temp)
+        if temp in RETENTION_TEMPERATURES_C:
+            group += retention_points(code, vref, temp)
         groups.append(group)
     return groups
 
 
-def clamp_lines(index):
-    # peak shunt current over the whole ramp run, so every point and every move between
-    # them counts
+def clamp_lines(index, until):
+    # peak shunt current over the active part of the ramp run, so every point and every
+    # move between them counts
     return [
-        f"meas tran clamp_peak{index} max {CLAMP_CURRENT}",
+        f"meas tran clamp_peak{index} max {CLAMP_CURRENT} from=0 to={until:.9g}",
         f"let clamp_read{index} = clamp_peak{index}*1e6",
         f"print clamp_read{index}",
     ]
@@ -134,16 +159,20 @@ def trim_part(simulate, setup, vref):
     result, table = run_procedure(simulate, setup, vref)
     # trimmed part over supply, temperature and load
     groups = ramp_groups(result.code, vref)
-    deck = ramp_deck(setup, "nelvo trim bench", groups, after=clamp_lines, saved=f"vout {CLAMP_CURRENT}")
+    ends = [ramp_schedule(active_points(result.code, vref, group[0].temp))[1][-1] for group in groups]
+    deck = ramp_deck(setup, "nelvo trim bench", groups, after=lambda index: clamp_lines(index, ends[index]),
+                     saved=f"vout {CLAMP_CURRENT}")
     text = simulate(deck, setup.folder, "conditions")
     points = [point for group in groups for point in group]
     read = dict(zip(points, parse_points(text, len(points))))
     clamp = parse_clamp(text, len(groups))
     conditions = [Point(result.code, vin, temp, load, vref)
                   for vin in SUPPLIES_V for temp in TEMPERATURES_C for load in LOADS_A]
+    retention = [point for temp in RETENTION_TEMPERATURES_C for point in retention_points(result.code, vref, temp)
+                 if point.ret]
     values = [read[point] for point in conditions]
-    record(setup, vref, result, conditions, values)
-    return result, table, values, clamp
+    record(setup, vref, result, conditions + retention, values + [read[point] for point in retention])
+    return result, table, values, [read[point] for point in retention], clamp
 
 
 def main(environ=None, simulate=None):
@@ -155,9 +184,9 @@ def main(environ=None, simulate=None):
         vref = draw_reference(setup.seed)
         if simulate is None:
             with Session() as session:
-                result, table, values, clamp = trim_part(session, setup, vref)
+                result, table, values, retained, clamp = trim_part(session, setup, vref)
         else:
-            result, table, values, clamp = trim_part(simulate, setup, vref)
+            result, table, values, retained, clamp = trim_part(simulate, setup, vref)
     except (BenchError, trim.TrimError) as error:
         print(f"trim bench stopped: {error}", file=sys.stderr)
         return 1
@@ -173,6 +202,8 @@ def main(environ=None, simulate=None):
         print(f"trim rejected, {result.reason}")
     for volts in values:
         print(f"vout_v = {volts:.5f}")
+    for volts in retained:
+        print(f"ret_vout_v = {volts:.5f}")
     for current in clamp:
         print(f"clamp_ua = {current:.5f}")
     return 0

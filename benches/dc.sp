@@ -9,14 +9,18 @@ IL vout 0 0.5m
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.g)
+save v(vout) v(vin) v(xdut.g) @m.xdut.xclamp.xsh.msky130_fd_pr__nfet_01v8[id]
 op
 let vout_v = v(vout)
+let clamp_ua = @m.xdut.xclamp.xsh.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "vout_v = $&vout_v"
+echo "clamp_ua = $&clamp_ua"
 alter IL dc=10m
 op
 let vout_v = v(vout)
+let clamp_ua = @m.xdut.xclamp.xsh.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "vout_v = $&vout_v"
+echo "clamp_ua = $&clamp_ua"
 
 * no load: the clamp returns what the pass leaks when hot
 alter IL dc=0

@@ -14,9 +14,11 @@ xclamp vin 0 vout a gpass pea nea start nelvo_clamp
 CL vout 0 1n
 IL vout 0 {iload}
 
-* RET high; the operating point starts from the retention state of the mode cell
+* RET high; every operating point starts from the retention state of the mode cell and a pass
+* gate near its light-load level, where gmin stepping alone can stall
 .options noopiter
-.nodeset v(xmode.y)=0 v(xmode.z)=0 v(xmode.rlp)={vdd} v(xmode.act)=0 v(xmode.rlb)={vdd} v(xmode.acb)=0 v(rsg)=0 v(xmode.yb)={vdd} v(xmode.ble)=0 v(xmode.enb)={vdd} v(xmode.q)=0 v(vout)=1.1
+.nodeset v(xmode.y)=0 v(xmode.z)=0 v(xmode.rlp)={vdd} v(xmode.act)=0 v(xmode.rlb)={vdd} v(xmode.acb)=0 v(rsg)=0 v(xmode.yb)={vdd} v(xmode.ble)=0 v(xmode.enb)={vdd} v(xmode.q)=0 v(vout)=1.1 v(gpass)={vdd-0.4} v(gdrive)={vdd-0.4} v(a)={vdd-0.8}
+
 
 VPF fbin fb dc 0 ac 0
 IPF 0 fb dc 0 ac 0

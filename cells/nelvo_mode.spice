@@ -30,12 +30,12 @@ XKN1 LKB LK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42
 XKP2 HOT LKB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKN2 HOT LKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias timing: z falls on a 1/32 unit sink into 0.5 pF once the entry clamp has ended, and rises
+* bias timing: z falls on a 1/64 unit sink into 0.5 pF once the entry clamp has ended, and rises
 * at once with y, so the active loop settles before the bias drops and the bias returns before
 * the tap moves back
 XZP Z YB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZN Z YB ZN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XZL ZN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZL ZN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=13.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZC Z VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * buffer low power first: z below a high threshold and not HOT, so the active amplifier takes up

@@ -28,8 +28,12 @@ class FakeSimulator:
     def vout(self, state):
         vin = state["VS"]
         code = sum(1 << bit for bit in range(5) if state[f"et{bit}"] == 1)
-        self.points[self.runs[-1]].append((code, vin, state["temp"], state["IL"]))
+        retention = state.get("RET", 0)
+        point = (code, vin, state["temp"], state["IL"])
+        self.points[self.runs[-1]].append(point + (1,) if retention else point)
         ideal = (state["VR"] + self.offset) / (BETA_MID - (code - 16) * DBETA)
+        if retention:
+            ideal *= 435 / 553
         return ideal + 0.002 * (vin - 1.8) - 0.3 * (state["IL"] - 0.005) + 1e-5 * (state["temp"] - 27)
 
     @staticmethod
@@ -49,13 +53,14 @@ class FakeSimulator:
                 state[match[1]] = float(match[2])
             elif match := re.fullmatch(r"option temp=(\S+)", line):
                 state["temp"] = float(match[1])
-            elif match := re.fullmatch(r"alter @(vs|il)\[pwl\] = \[ (.*) \]", line):
+            elif match := re.fullmatch(r"alter @(vs|il|vretc)\[pwl\] = \[ (.*) \]", line):
                 numbers = [float(x) for x in match[2].split()]
                 state[match[1] + "_pwl"] = list(zip(numbers[0::2], numbers[1::2]))
             elif match := re.fullmatch(r"meas tran level\d+ find v\(vout\) at=(\S+)", line):
                 time = float(match[1])
                 state["VS"] = self.at(state["vs_pwl"], time)
                 state["IL"] = self.at(state["il_pwl"], time)
+                state["RET"] = self.at(state["vretc_pwl"], time)
             elif match := re.fullmatch(r"echo (nelvo_point (\d+))", line):
                 out.append(match[1])
                 fault = self.faults.get((name, int(match[2])), 0.0)
@@ -123,6 +128,8 @@ def test_main(environ, capsys):
     assert found["trim_code"] == [expected]
     assert len(found["vout_v"]) == 18
     assert all(abs(volts - 1.4) < 0.006 for volts in found["vout_v"])
+    assert len(found["ret_vout_v"]) == 8
+    assert all(abs(volts - 1.4 * 435 / 553) < 0.006 for volts in found["ret_vout_v"])
     assert found["clamp_ua"] == [0.25, 1.25, 2.25]
     assert simulator.runs[0] == "codes1" and simulator.runs[-1] == "conditions"
     assert simulator.points["codes1"] == [(16, 1.8, 27.0, 0.005), (17, 1.8, 27.0, 0.005)]
@@ -132,7 +139,13 @@ def test_main(environ, capsys):
     assert {expected - 1, expected, expected + 1} <= {point[0] for point in read}
     assert len(read) < 8
     conditions = simulator.points["conditions"]
-    assert sorted(conditions) == sorted(itertools.product([expected], (1.65, 1.8, 1.95), (-20.0, 27.0, 85.0), (0.0005, 0.01)))
+    active = [point for point in conditions if len(point) == 4 and point[3] in (0.0005, 0.01)]
+    # the 18 active points, and one at 1.65 V and 0.5 mA between the two retention entries of
+    # each end of the temperature range
+    assert set(active) == set(itertools.product([expected], (1.65, 1.8, 1.95), (-20.0, 27.0, 85.0), (0.0005, 0.01)))
+    assert len(active) == 20
+    retained = [point for point in conditions if len(point) == 5]
+    assert sorted(retained) == sorted(point + (1,) for point in itertools.product([expected], (1.65, 1.95), (-20.0, 85.0), (0.0, 0.001)))
     record = (Path(environ["SIGNOFF_DIR"]) / "trim.txt").read_text()
     assert f"result code {expected} accepted True" in record
 
@@ -194,8 +207,8 @@ def test_main_settings(environ, capsys, change):
 # clamp current
 
 def test_clamp_lines_scale_to_microamperes():
-    lines = trimbench.clamp_lines(2)
-    assert lines[0] == f"meas tran clamp_peak2 max {trimbench.CLAMP_CURRENT}"
+    lines = trimbench.clamp_lines(2, 3.5e-4)
+    assert lines[0] == f"meas tran clamp_peak2 max {trimbench.CLAMP_CURRENT} from=0 to=0.00035"
     assert lines[1] == "let clamp_read2 = clamp_peak2*1e6"
 
 

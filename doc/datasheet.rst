@@ -26,6 +26,7 @@ Block diagram
              │          └──────────────────────────────────────────────┘
              └──────────────────────── FB ◄───────────────┘
   nelvo_bias ── PBIAS PCAS NBIAS NCAS START ──► ea, buf, sre, clamp   nelvo_pass ── IADP (1:800 replica) ──► ea
+  RET ──► nelvo_mode ── RSG ──► ladder's retention switch;  PEA NEA ──► ea, clamp;  PBU NBU ──► buf, sre
 
 Pins
 ----
@@ -52,6 +53,10 @@ Pins
    * - TRIM4 to TRIM0
      - input
      - binary code, 0 V or VIN, 16 is midscale and a higher code gives a higher VOUT
+   * - RET
+     - input
+     - 0 V or VIN, gate load only, no timing requirement on its edge; high selects the retention
+       range, 435/553 of the active output at the same code (1.10 V), 0 to 1 mA
 
 Operating conditions
 --------------------

@@ -2,8 +2,8 @@ Design review
 =============
 
 The regulator is built around eight findings on the architecture (R1 to R8), eight on the circuit
-at the kit's skewed corners (C1 to C8), six on the built regulator (D1 to D6) and three on the plan
-of the output clamp (N1, N2 and N4). Each is a case that breaks, or would break, the
+at the kit's skewed corners (C1 to C8), six on the built regulator (D1 to D6) and five on the plan
+of the output clamp and the retention range (N1 to N5). Each is a case that breaks, or would break, the
 regulator. The table gives its severity, the fix in the design, the test or run that covers it and
 the figure that run gives. Figures are those of the drawn and extracted core at the five corners
 tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at commit 439bd44
@@ -236,3 +236,24 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - Cleared by the fix of N1: the clamp adds no gate to FB.
      - phase_margin row
      - as D3
+   * - N3
+     - A retention amplifier with only its tail cut is unstable or loses the trim: with no load at
+       a cold corner the output pole is near 15 kHz, and sinks left at full current leave their
+       mismatch against a tail of tens of nA.
+     - serious
+     - In retention the mode cell moves the amplifier's and clamp's lines to a 1/64 unit leg, so
+       tail, sinks and load scale together, and divides the replica current by 16
+       (doc/retention.rst).
+     - ret_phase_margin_noload and ret_phase_margin rows; ret_accuracy row (30 samples)
+     - nominal margin with no load 60.6 deg (tt), 72.4 deg (ss_cold), 68.4 deg (sf_cold), at
+       crossovers of 4.3 to 7.0 kHz; 62.5 deg or more at 1 mA (ff_hot), from
+       ``signoff sim signoff/nelvo.toml retloop --samples 0``; ret_accuracy is open
+       (``signoff/pending``)
+   * - N5
+     - Three statements of the plan were wrong: the retention switch's leakage, the clamp's part in
+       the falling edge, and a CPU budget of 60 minutes.
+     - minor
+     - Statements corrected in the plan; the switch is 24 um at L = 0.5 um with its n-well on VIN;
+       the settling row judges the falling edge with the clamp in; the budget is 90 CPU-minutes.
+     - ret_accuracy at fs_hot; settling row; CI time in the closing note of each piece of work
+     - the CI run named in the closing note of this work

@@ -259,3 +259,74 @@ regulation row. With the clamp the output stays at 1.4128 V there, so the regula
 failed and the first clean CI run of this work ended SIGNOFF FAIL in its faults group. What the
 fault now does is make the clamp fight the loop, up to 1160 uA at fs_hot (trim bench on a patched
 copy), so it is planted against the clamp_off row.
+
+Operating point lost with the switched bias lines
+-------------------------------------------------
+
+The first mode cell joined its lines to PBIAS and NBIAS through switches 1 um wide and left the
+retention legs running in the active range. With both the PMOS and the NMOS lines switched, the
+dc bench's operating point at sf_cold and 0.5 mA no longer converged (0.18 V printed after gmin and
+source stepping failed), although each half alone did. The switches are now 4 um wide, the PMOS
+ones pfet_01v8_lvt, and the legs rest at the rails in the active range; the dc bench converges at
+every corner again. The retention benches start their operating point from the retention state of
+the mode cell's nodes (``.nodeset``), without which the loop bench's point at sf_cold and 1 mA did
+not converge either.
+
+Low-power amplifier swamped by leakage at 85 C
+----------------------------------------------
+
+With the amplifier at 1/64 unit at every corner, the output in retention with no load fell to
+0.12 V at fs_hot (retention operating point, schematic): the fast pfets' leakage at 85 C, tens of
+nA in the amplifier's adaptive mirror and load, exceeded its bias, the amplifier lost control of A,
+and the clamp ran at 906 uA. A leakage sense now keeps the lines on the active bias where the
+follower-type pfet leaks more than 1/8 unit (ff_hot and fs_hot). The output is then 1.1123 V at
+fs_hot and 1.1301 V at ff_hot, where the clamp's level sets it.
+
+Adaptive bias against the folding margin in retention
+-----------------------------------------------------
+
+With the replica current undivided in retention, the output at 1 mA fell below 0.8 V at tt: the
+adaptive mirrors' error on 4 uA exceeded the 62 nA by which the low-power sinks exceed half the
+tail, and the folding nodes rose to the tail (transient with F1 and F2 at 1.15 V). A diode that
+joins IADP in retention now divides the replica current by 16. A divider of 4 left the same
+collapse at 1 mA (0.976 V at tt).
+
+Retention entry with no load
+----------------------------
+
+With no load only the ladder's 3.4 uA pulls the output down when the tap moves, 88 us for
+300 mV, and the clamp's node B starts from ground. Four versions were run at tt, 27 C and -20 C
+(scratch transient decks of RET rising and falling):
+
+1. A 100 uA bleeder from VOUT, on from the rise of RET until Y fell: it pulled the output to
+   1.016 V, and when it stopped the low-power loop let the output rise to 1.16 V.
+2. An entry clamp (a catch on A driving a 1:100 mirror from VOUT) with the bias dropping as Y fell:
+   the output reached 1.10 V, but the buffer's smaller pull-up stepped G down by 33 mV at the
+   change of bias, and the output rose to 1.157 V 20 us after RET.
+3. The buffer dropping before the amplifier, on a second ramp Z (1/32 unit): 1.1246 V at tt and
+   1.116 V at -20 C 20 us after RET, and 1.0975 V and 1.0795 V at their lowest.
+4. Z on 1/64 unit, so the active loop settles longer before the bias drops: 1.1203 V at tt, but
+   1.0609 V at ss_cold and 1.1354 V at sf_cold 20 us after RET, and 0.911 V at its lowest at
+   sf_cold. At the cold corners the entry clamp's mirror releases slowly after the output reaches
+   its target, and the low-power amplifier, slewing A into 6 pF with tens of nA, recovers the
+   undershoot over more than 100 us.
+
+The fourth is built. ret_entry and ret_entry_low stay open at the cold corners; the trim bench's
+readings after an entry with no load at -20 C are low for the same reason (ret_accuracy).
+
+Retention load step
+-------------------
+
+A load step of 0 to 1 mA in 10 us needs G to move about 0.2 V. The 6 pF Miller capacitor drags A
+with the output, so the output falls by about that much unless the amplifier moves A first, and
+the low-power amplifier delivers tens of nA into it. Three versions:
+
+1. The replica current undivided: the regulator did not hold 1 mA at all (above).
+2. Divided by 16 (built): 217 mV of undershoot at tt, 208 mV at ss_cold and 185 mV at sf_cold;
+   the overshoot of the falling edge is 155 to 192 mV there, and the output takes more than 100 us
+   to come back, because only the ladder's 3.4 uA and the clamp pull it down.
+3. Divided by 4: 244 mV at tt, and the folding nodes collapsed at 1 mA.
+
+A Miller capacitor switched smaller in retention, or a retention amplifier whose slew current
+rises with its input error, would address it; neither is built, since the amplifier is drawn and
+a change to it goes into its layout.

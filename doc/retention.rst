@@ -1,0 +1,88 @@
+Retention range
+===============
+
+RET high moves the output from 1.400 V to 1.100 V for a tile whose clocks have stopped, with one
+trim code for both ranges, and cuts the regulator's own current to about 14 uA at tt with no load.
+The range is set in the ladder, the low-power legs and the edge timing in the mode cell
+``nelvo_mode`` (cells/nelvo_mode.spice).
+
+One trim for both ranges
+------------------------
+
+A pfet_01v8_lvt switch, W = 24 um and L = 0.5 um, shorts the top 118 of the ladder's 553 units
+(scripts/gen_ladder.py writes it with the rest of the ladder). The trim section lies below the
+switch, so every tap's divider ratio rises by 553/435 at every code, and the output in retention is
+435/553 of the active output whatever code the trim procedure chose: 1.1013 V at 1.400 V, with
+4.7 mV steps. The switch's n-well is on VIN. Its gate RSG is at VIN in the active range, where the
+switch's source-gate voltage is reverse by 0.25 to 0.55 V, and at VSS in retention.
+
+The speed-up capacitors across the ladder keep their active ratio. In retention the tap therefore
+has a pole-zero pair at the time constant of the tap node, about 0.15 us, far above the retention
+loop's crossover (4.3 kHz to 0.63 MHz), and its tail is gone within a microsecond.
+
+Low-power legs
+--------------
+
+The mode cell feeds the amplifier and the clamp through the lines PEA and NEA, and the buffer and
+the enhancer through PBU and NBU. In the active range each line is joined to PBIAS or NBIAS by a
+switch that carries no current. In retention it is joined instead to a leg of its own: a unit
+diode at 1/64 unit for the amplifier and clamp, at 1/4 unit for the buffer and enhancer. The
+amplifier is scaled as a whole, tail, folding sinks and load together, because every device of it
+that the lines bias is a unit device: the mismatch of the sinks stays the same fraction of the tail.
+The clamp's catch and offset sink follow the amplifier's lines, so the clamp's offset scales with
+the amplifier's output current. In the active range the legs rest at the rails, so that no node
+of theirs floats.
+
+The replica current of the adaptive bias (IADP) is divided by 16 in retention: a diode 15 times the
+amplifier's own joins the IADP node. Undivided, the mirror error of the adaptive bias at 1 mA,
+a few per cent of 4 uA, exceeded the folding sinks' 62 nA margin and the folding nodes rose to the
+tail; the output fell to 0.976 V at tt with the divider at 1/4.
+
+With no load at a cold corner the pass carries the ladder's 3.4 uA, and the output pole lies near
+15 kHz. The amplifier's 1/64 unit tail puts the crossover at 4.3 to 7.0 kHz there, with 60 to 74 deg of
+margin (design review N3).
+
+At 85 C the fast pfets leak more than the low-power amplifier carries. An off pfet_01v8_lvt like the
+follower's, 96 um at L = 0.35 um, against a sink of 1/8 unit, raises HOT where that happens (ff_hot
+and fs_hot), and there the lines stay on PBIAS and NBIAS in retention: the amplifier keeps its
+active bias while the clamp returns the pass's leakage, which is far larger.
+
+Edges
+-----
+
+RET is slowed where it acts:
+
+* the switch gate RSG is driven by a current-starved inverter of 1/8 unit each way into 1.5 pF,
+  0.17 V/us at tt. On entry a fast path takes RSG down to the threshold of a strongly skewed
+  inverter, above the switch's own, so that the ramp starts where the tap begins to move.
+* an entry clamp holds the output to the moving target while the bias is still active: from the
+  rise of RET until the node Y has fallen, a catch on A like the clamp's, with no Miller
+  capacitor, drives a 1:100 mirror from VOUT to VSS. With no load only this returns the output
+  to 1.1 V within the 20 us of the entry row.
+* the bias changes last: Z falls on 1/64 unit into 0.5 pF after the entry clamp has ended, so the
+  active loop settles first. The buffer and enhancer drop at a high threshold of Z and the
+  amplifier at a low one, so the active amplifier takes up the step of G that the buffer's
+  smaller pull-up makes before it drops too.
+* on exit RET resets Y and Z at once: the bias is active again before the tap moves back.
+
+Figures
+-------
+
+Nominal runs at the five corners (``signoff sim signoff/nelvo.toml BENCH --samples 0``) are in the
+datasheet's table of the retention range and in the run of CI that the closing note of this work
+names. What is not met (the retention step, the entry at the cold corners with no load, and
+the accuracy after an entry with no load) stands in ``signoff/pending`` with its figure, and its
+attempts are in doc/failures.rst.
+
+=========== =============================================================================
+Port        Use
+=========== =============================================================================
+RET         retention select, 0 or VIN, gate load only
+VOUT        entry clamp's mirror
+A           amplifier output, source of the entry clamp's catch
+IADP        replica current, divided by 16 in retention
+PBIAS/NBIAS unit lines in, and the source of every leg's current
+RSG         retention switch gate, to the ladder
+PEA/NEA     amplifier and clamp lines out
+PBU/NBU     buffer and enhancer lines out
+=========== =============================================================================

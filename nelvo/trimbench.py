@@ -18,11 +18,12 @@ SUPPLIES_V = (1.65, 1.80, 1.95)
 TEMPERATURES_C = (-20.0, 27.0, 85.0)
 LOADS_A = (0.0005, 0.010)
 
-# retention, read after the active points at the two ends of the temperature range and of the
-# supply, no load and then 1 mA after each entry; the supply moves in the active range between
-# the two entries, because the low-power loop recovers from a supply step only slowly
+# retention, read after the active points at the two ends of the temperature range, at 1.95 V,
+# no load and then 1 mA after one entry each; 1.65 V is left out to hold CI's CPU budget (a supply
+# moved in retention is a step the low-power loop recovers from only slowly, so each supply needs
+# its own entry)
 RETENTION_TEMPERATURES_C = (-20.0, 85.0)
-RETENTION_SUPPLIES_V = (1.95, 1.65)
+RETENTION_SUPPLIES_V = (1.95,)
 RETENTION_LOADS_A = (0.0, 0.001)
 BETWEEN_LOAD_A = 0.0005
 

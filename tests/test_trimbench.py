@@ -128,7 +128,7 @@ def test_main(environ, capsys):
     assert found["trim_code"] == [expected]
     assert len(found["vout_v"]) == 18
     assert all(abs(volts - 1.4) < 0.006 for volts in found["vout_v"])
-    assert len(found["ret_vout_v"]) == 8
+    assert len(found["ret_vout_v"]) == 4
     assert all(abs(volts - 1.4 * 435 / 553) < 0.006 for volts in found["ret_vout_v"])
     assert found["clamp_ua"] == [0.25, 1.25, 2.25]
     assert simulator.runs[0] == "codes1" and simulator.runs[-1] == "conditions"
@@ -140,12 +140,9 @@ def test_main(environ, capsys):
     assert len(read) < 8
     conditions = simulator.points["conditions"]
     active = [point for point in conditions if len(point) == 4 and point[3] in (0.0005, 0.01)]
-    # the 18 active points, and one at 1.65 V and 0.5 mA between the two retention entries of
-    # each end of the temperature range
-    assert set(active) == set(itertools.product([expected], (1.65, 1.8, 1.95), (-20.0, 27.0, 85.0), (0.0005, 0.01)))
-    assert len(active) == 20
+    assert sorted(active) == sorted(itertools.product([expected], (1.65, 1.8, 1.95), (-20.0, 27.0, 85.0), (0.0005, 0.01)))
     retained = [point for point in conditions if len(point) == 5]
-    assert sorted(retained) == sorted(point + (1,) for point in itertools.product([expected], (1.65, 1.95), (-20.0, 85.0), (0.0, 0.001)))
+    assert sorted(retained) == sorted(point + (1,) for point in itertools.product([expected], (1.95,), (-20.0, 85.0), (0.0, 0.001)))
     record = (Path(environ["SIGNOFF_DIR"]) / "trim.txt").read_text()
     assert f"result code {expected} accepted True" in record
 

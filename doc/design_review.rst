@@ -255,5 +255,6 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
      - minor
      - Statements corrected in the plan; the switch is 24 um at L = 0.5 um with its n-well on VIN;
        the settling row judges the falling edge with the clamp in; the budget is 90 CPU-minutes.
-     - ret_accuracy at fs_hot; settling row; CI time in the closing note of each piece of work
-     - the CI run named in the closing note of this work
+     - ret_accuracy at fs_hot; settling row; CI time of each clean-clone sign-off run
+     - 102 CPU-minutes in the clean-clone sign-off run at commit fc448fa, over the budget; the
+       retention readings of the trim bench were then cut to one supply

@@ -104,6 +104,14 @@ Figures beside the rows, from the same runs:
 | clamp level, output above its 0.5 mA value where the shunt sinks 10 uA | 47.2 mV | 53.5 mV | 34.3 mV | 71.5 mV | 5.2 mV |
 | highest output on a release from 0.5 mA to no load (clamp bench) | 1.4333 V | 1.4351 V | 1.5485 V | 1.4274 V | 1.6390 V |
 
+The retention rows, from `signoff run signoff/nelvo.toml` in a clean clone at commit fc448fa, are
+in doc/retention.rst: the output is held at 1.1019 to 1.1301 V at midscale with no load and 1 mA,
+the ground current with no load is 14.5 uA or less at tt and the cold corners, and the margin at
+1 mA is 62.5 deg or more; the retention step, the entry with no load at the cold corners and the
+accuracy after an entry are not met yet (`signoff/pending`). The mode cell moved some active
+figures in that run: undershoot 102.4 mV (tt), settling 10.89 mV (fs_hot), margin under mismatch
+55.1 deg (ff_hot), and the clamp's peak current under mismatch 2.02 uA at one sample at fs_hot.
+
 The dynamic rows are specified from 0.5 mA. Below it the output holds its level down to no load:
 the pass regulates alone at tt and the cold corners, and the clamp returns the pass's leakage at
 ff_hot and fs_hot. Below 0.18 mA at ff_hot the output stands above the 1.421 V of the regulation

@@ -19,13 +19,12 @@ TEMPERATURES_C = (-20.0, 27.0, 85.0)
 LOADS_A = (0.0005, 0.010)
 
 # retention, read after the active points at the two ends of the temperature range, at 1.95 V,
-# no load and then 1 mA after one entry each; 1.65 V is left out to hold CI's CPU budget (a supply
-# moved in retention is a step the low-power loop recovers from only slowly, so each supply needs
-# its own entry)
+# no load and then 1 mA after one entry; 1.65 V is left out to hold CI's CPU budget (a supply
+# moved in retention is a step the low-power loop recovers from only slowly, so each supply would
+# need an entry of its own)
 RETENTION_TEMPERATURES_C = (-20.0, 85.0)
-RETENTION_SUPPLIES_V = (1.95,)
+RETENTION_SUPPLY_V = 1.95
 RETENTION_LOADS_A = (0.0, 0.001)
-BETWEEN_LOAD_A = 0.0005
 
 CODES = range(trim.LOWEST_CODE, trim.HIGHEST_CODE + 1)
 
@@ -104,12 +103,7 @@ def active_points(code, vref, temp):
 
 
 def retention_points(code, vref, temp):
-    points = []
-    for turn, vin in enumerate(RETENTION_SUPPLIES_V):
-        if turn:
-            points.append(Point(code, vin, temp, BETWEEN_LOAD_A, vref))
-        points += [Point(code, vin, temp, load, vref, ret=1) for load in RETENTION_LOADS_A]
-    return points
+    return [Point(code, RETENTION_SUPPLY_V, temp, load, vref, ret=1) for load in RETENTION_LOADS_A]
 
 
 def ramp_groups(code, vref):
@@ -169,8 +163,7 @@ def trim_part(simulate, setup, vref):
     clamp = parse_clamp(text, len(groups))
     conditions = [Point(result.code, vin, temp, load, vref)
                   for vin in SUPPLIES_V for temp in TEMPERATURES_C for load in LOADS_A]
-    retention = [point for temp in RETENTION_TEMPERATURES_C for point in retention_points(result.code, vref, temp)
-                 if point.ret]
+    retention = [point for point in points if point.ret]
     values = [read[point] for point in conditions]
     record(setup, vref, result, conditions + retention, values + [read[point] for point in retention])
     return result, table, values, [read[point] for point in retention], clamp

@@ -10,7 +10,7 @@ IL vout 0 1m
 * RET high from the start; the operating point starts from the retention state of the mode
 * cell, where gmin stepping alone can stall
 .options noopiter
-.nodeset v(xdut.xmode.y)=0 v(xdut.xmode.z)=0 v(xdut.xmode.rlp)={vdd} v(xdut.xmode.act)=0 v(xdut.xmode.rlb)={vdd} v(xdut.xmode.acb)=0 v(xdut.rsg)=0 v(xdut.xmode.yb)={vdd} v(xdut.xmode.ble)=0 v(xdut.xmode.enb)={vdd} v(xdut.xmode.q)=0 v(vout)=1.1
+.include benches/retention_state.sp
 
 .control
 set num_threads=1

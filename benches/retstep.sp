@@ -9,7 +9,7 @@ IL vout 0 pwl(0 0 20u 0 30u 1m 110u 1m 120u 0 200u 0)
 
 * RET high from the start, operating point from the retention state of the mode cell
 .options noopiter
-.nodeset v(xdut.xmode.y)=0 v(xdut.xmode.z)=0 v(xdut.xmode.rlp)={vdd} v(xdut.xmode.act)=0 v(xdut.xmode.rlb)={vdd} v(xdut.xmode.acb)=0 v(xdut.rsg)=0 v(xdut.xmode.yb)={vdd} v(xdut.xmode.ble)=0 v(xdut.xmode.enb)={vdd} v(xdut.xmode.q)=0 v(vout)=1.1
+.include benches/retention_state.sp
 
 * rising edge ends at 30 us and falling edge at 120 us, each read 20 us later against the
 * level at the end of its plateau

@@ -4,13 +4,13 @@ nelvo loop gain by two tian probes
 * the leaf blocks are wired as in nelvo, with a probe at the ladder tap and one at the pass gate
 .include benches/sources.sp
 xbias vin 0 pbias pcas nbias ncas start nelvo_bias
-xmode vin 0 ret vout a iadp pbias nbias rsg pea nea pbu nbu nelvo_mode
 xea vin 0 vref fbin a vout iadp pea pcas nea ncas nelvo_ea
 xbuf vin 0 a gdrive sns na iadp pbu nbu nelvo_buf
 xsre 0 gdrive sns nbu na nelvo_sre
 xpass vin 0 gpass vout iadp nelvo_pass
 xladder vout fb t4 t3 t2 t1 t0 rsg vin 0 nelvo_ladder
 xclamp vin 0 vout a gpass pea nea start nelvo_clamp
+xmode vin 0 ret vout a iadp pbias pcas nbias ncas rsg pea nea pbu nbu nelvo_mode
 CL vout 0 1n
 IL vout 0 {iload}
 

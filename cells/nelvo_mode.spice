@@ -1,4 +1,4 @@
-.subckt nelvo_mode VIN VSS RET VOUT A IADP PBIAS NBIAS RSG PEA NEA PBU NBU
+.subckt nelvo_mode VIN VSS RET VOUT A IADP PBIAS PCAS NBIAS NCAS RSG PEA NEA PBU NBU
 
 * retention switch gate, slowed both ways: 1/8 unit into 1.5 pF, 0.17 V/us at tt
 XGN RSG RET GN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -76,33 +76,35 @@ XQR Q ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 p
 XQD Q Q VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQB VOUT Q VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=1 nf=20 ad=29 as=31.9 pd=211.6 ps=232.9
 
-* retention legs
-* amplifier and clamp: 1/64 unit into a unit nmos diode, and its copy into a unit pmos diode
-XRE1 NRE PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=6.72 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRE2 NRE NRE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRE3 PRE NRE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRE4 PRE PRE VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-* buffer and enhancer: 1/4 unit the same way
-XRB1 NRB PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRB2 NRB NRB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB3 PRB NRB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB4 PRB PRB VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-
-* in the active range the legs rest at the rails, so that no node of theirs floats
-XRZ1 NRE ACT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRZ2 PRE RLP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRZ3 NRB ACB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRZ4 PRB RLB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* bias lines, the unit lines in the active range and the retention legs in retention
-XMN1 NEA ACT NBIAS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 NEA RLP NRE VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 NBU ACB NBIAS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN4 NBU RLB NRB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1 PEA RLP PBIAS VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 PEA ACT PRE VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3 PBU RLB PBIAS VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP4 PBU ACB PRB VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias lines, each a unit diode of its own fed by cascoded sources, one of them cut in retention,
+* so that no switch stands in a bias line and leaks it at 85 C, and the lines ignore VIN as the
+* unit lines do
+* amplifier and clamp: a unit, cut in retention, plus 1/64 unit always
+XNEF NEF PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XNEC NEC PCAS NEF VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNES NEA RLP NEC VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNEL NEL PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=6.72 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNELC NEA PCAS NEL VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNED NEA NEA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPEF PEF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPEC PEC NCAS PEF VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPES PEA ACT PEC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPEL PEL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=13.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPELC PEA NCAS PEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPED PEA PEA VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* buffer and enhancer: 3/4 unit, cut in retention, plus 1/4 unit always
+XNBF NBF PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XNBC NBC PCAS NBF VIN sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNBS NBU RLB NBC VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBL NBL PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBLC NBU PCAS NBL VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBD NBU NBU VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBF PBF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPBC PBC NCAS PBF VSS sky130_fd_pr__nfet_01v8 W=0.75 L=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XPBS PBU ACB PBC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBL PBL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBLC PBU NCAS PBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPBD PBU PBU VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * replica divider: in retention a diode 15 times the amplifier's joins IADP, so the adaptive
 * bias falls with the fixed bias and its mirror error stays under the folding margin

@@ -272,6 +272,27 @@ every corner again. The retention benches start their operating point from the r
 the mode cell's nodes (``.nodeset``), without which the loop bench's point at sf_cold and 1 mA did
 not converge either.
 
+Those wide switches then leaked the unit lines at 85 C. In the active range the off switch of each
+line had the full line voltage across it, to a leg held at a rail, and the unit lines reach their
+bias leg through the 144 and 154 kOhm resistors of the bias cell. At fs_hot and 0.5 mA NBIAS fell
+14 mV and PBIAS rose 25 mV (0.6212 and 1.6142 V against 0.6353 and 1.5896 V before the mode cell,
+operating point, schematic), A rose 26 mV, and the clamp_off row read 2.02 uA on one part at fs_hot
+(clean-clone sign-off run at fc448fa) against 0.0036 uA before. Narrow switches of regular devices
+restored the lines but lost the dc bench's operating point at ss_cold and sf_cold again. The lines
+are now made in the mode cell by unit diodes of their own, fed by cascoded sources with the
+switches in the feeds (doc/retention.rst): the unit lines read their earlier 0.6353 and 1.5896 V,
+the dc bench converges at every corner, and clamp_off reads 0.025 uA at most over 30 samples at
+fs_hot (``signoff sim signoff/nelvo.toml trim --corner fs_hot --samples 30``). Without the cascodes
+the lines followed VIN, and the output at fs_hot, 0.5 mA rose by 0.5 mV.
+
+The kit draws each device's mismatch in netlist order, so the mode cell is the last instance of
+the top level and of the loop bench: the earlier devices keep the draws that every earlier
+sign-off judged. With the mode cell placed second, all later devices drew anew, and one of the 30
+parts at fs_hot read 1.42115 V at 85 C, 1.95 V and 0.5 mA against the accuracy row's 1.421 V;
+with it last the same 30 parts read 1.41893 V at most, against 1.4190 V before the retention range.
+The accuracy row's margin at fs_hot is therefore about 2 mV, set by the rise of the output at light
+load and 85 C (load_budget in ``signoff/pending``), and a different draw of parts can exceed it.
+
 Low-power amplifier swamped by leakage at 85 C
 ----------------------------------------------
 

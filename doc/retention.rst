@@ -23,15 +23,15 @@ loop's crossover (4.3 kHz to 0.63 MHz), and its tail is gone within a microsecon
 Low-power legs
 --------------
 
-The mode cell feeds the amplifier and the clamp through the lines PEA and NEA, and the buffer and
-the enhancer through PBU and NBU. In the active range each line is joined to PBIAS or NBIAS by a
-switch that carries no current. In retention it is joined instead to a leg of its own: a unit
-diode at 1/64 unit for the amplifier and clamp, at 1/4 unit for the buffer and enhancer. The
-amplifier is scaled as a whole, tail, folding sinks and load together, because every device of it
-that the lines bias is a unit device: the mismatch of the sinks stays the same fraction of the tail.
-The clamp's catch and offset sink follow the amplifier's lines, so the clamp's offset scales with
-the amplifier's output current. In the active range the legs rest at the rails, so that no node
-of theirs floats.
+The mode cell makes four bias lines of its own: PEA and NEA for the amplifier and the clamp, PBU
+and NBU for the buffer and the enhancer. Each is a unit diode fed by cascoded sources from the unit
+lines: for PEA and NEA a unit, cut in retention, and 1/64 unit always; for PBU and NBU 3/4 unit, cut
+in retention, and 1/4 unit always. The switches stand in the feeds, not in the lines, so that an
+off switch cannot leak a unit line at 85 C, and the cascodes keep the lines as independent of VIN
+as the unit lines are. The amplifier is scaled as a whole, tail, folding sinks and load together,
+because every device of it that the lines bias is a unit device: the mismatch of the sinks stays
+the same fraction of the tail. The clamp's catch and offset sink follow the amplifier's lines, so
+the clamp's offset scales with the amplifier's output current.
 
 The replica current of the adaptive bias (IADP) is divided by 16 in retention: a diode 15 times the
 amplifier's own joins the IADP node. Undivided, the mirror error of the adaptive bias at 1 mA,
@@ -98,7 +98,8 @@ RET         retention select, 0 or VIN, gate load only
 VOUT        entry clamp's mirror
 A           amplifier output, source of the entry clamp's catch
 IADP        replica current, divided by 16 in retention
-PBIAS/NBIAS unit lines in, and the source of every leg's current
+PBIAS/NBIAS unit lines in, and the source of every line's current
+PCAS/NCAS   cascode lines in, for the feeds
 RSG         retention switch gate, to the ladder
 PEA/NEA     amplifier and clamp lines out
 PBU/NBU     buffer and enhancer lines out

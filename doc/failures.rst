@@ -351,3 +351,14 @@ the low-power amplifier delivers tens of nA into it. Three versions:
 A Miller capacitor switched smaller in retention, or a retention amplifier whose slew current
 rises with its input error, would address it; neither is built, since the amplifier is drawn and
 a change to it goes into its layout.
+
+Sign-off runs lost to a stale fault patch, a pending key and the CPU budget
+---------------------------------------------------------------------------
+
+The first clean-clone sign-off run with the retention range (at fc448fa) ended SIGNOFF FAIL for
+three causes besides its open rows. The clamp_on_tap patch no longer applied, because the top
+level had gained the mode cell and new line names; it is now made against the present top level.
+The run took 102 CPU-minutes against the budget of 90, so the trim bench's retention readings were
+cut to one supply. The second run (at 8be880a) failed only because the key of one pending row was
+longer than the padding and ran into its reason, so signoff could not read it; the key is now
+separated from its reason by spaces.

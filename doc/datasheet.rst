@@ -206,6 +206,60 @@ lifts the output to 1.549 V at ff_hot and 1.639 V at fs_hot for a few microsecon
 turns on (clamp bench). A tile that idles below 0.5 mA and must keep the dynamic figures should
 keep a bleed load of 0.5 mA on VOUT.
 
+
+Retention range
+---------------
+
+RET high selects the retention range: 435/553 of the active output at the same trim code, 1.10 V
+for 1.400 V, for loads of 0 to 1 mA (doc/retention.rst). Figures from ``signoff run
+signoff/nelvo.toml`` in a clean clone at commit dd216fd, amplifier, buffer and enhancer extracted,
+the rest schematic; the rows marked missed are open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Row
+     - Limit
+     - Worst, where
+   * - output at midscale, no load and 1 mA (ret_regulation)
+     - 1.067 to 1.133 V
+     - 1.1019 to 1.1288 V (ff_hot)
+   * - output after the active trim, 30 parts a corner (ret_accuracy)
+     - 1.067 to 1.133 V
+     - 0.8817 to 1.1565 V, missed
+   * - ground current with no load, tt and cold corners (ret_ground_current)
+     - 20 uA
+     - 14.33 uA (sf_cold)
+   * - phase margin at 1 mA (ret_phase_margin)
+     - 45 deg
+     - 62.2 deg (ff_hot)
+   * - phase margin with no load, tt and cold corners (ret_phase_margin_noload)
+     - 45 deg
+     - 59.6 deg (sf_cold)
+   * - undershoot and overshoot, 0 to 1 mA and back in 10 us (ret_undershoot, ret_overshoot)
+     - 100 mV
+     - 215.9 mV (tt), 275.2 mV (ff_hot), missed
+   * - distance from final 20 us after each edge (ret_settling)
+     - 5 mV
+     - 162.1 mV (tt), missed
+   * - lowest output after RET rises (ret_entry_low)
+     - 1.00 V
+     - 0.921 V (sf_cold, no load), missed
+   * - output 20 us after RET rises (ret_entry)
+     - 1.067 to 1.133 V
+     - 1.0642 V (ss_cold), 1.149 V (sf_cold), missed
+   * - highest output after RET falls (ret_exit_high)
+     - 1.45 V
+     - 1.4335 V (sf_cold)
+   * - output 10 us after RET falls (ret_exit)
+     - 1.379 to 1.45 V
+     - 1.3987 to 1.424 V
+
+With no load at ff_hot and fs_hot the retention ground current is the pass's leakage returned by
+the clamp, 296 uA and 684 uA (``signoff sim signoff/nelvo.toml iq --samples 0`` at 01e47e0, the same
+circuit).
+
 Overshoots and start-up
 -----------------------
 

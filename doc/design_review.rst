@@ -245,10 +245,9 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        tail, sinks and load scale together, and divides the replica current by 16
        (doc/retention.rst).
      - ret_phase_margin_noload and ret_phase_margin rows; ret_accuracy row (30 samples)
-     - nominal margin with no load 60.6 deg (tt), 72.4 deg (ss_cold), 68.4 deg (sf_cold), at
-       crossovers of 4.3 to 7.0 kHz; 62.5 deg or more at 1 mA (ff_hot), from
-       ``signoff sim signoff/nelvo.toml retloop --samples 0``; ret_accuracy is open
-       (``signoff/pending``)
+     - margin with no load 59.6 deg or more (sf_cold) at crossovers of 5.2 to 10.3 kHz, and 62.2 deg
+       or more at 1 mA (ff_hot), in ``signoff run signoff/nelvo.toml`` in a clean clone at
+       dd216fd; ret_accuracy is open (``signoff/pending``)
    * - N5
      - Three statements of the plan were wrong: the retention switch's leakage, the clamp's part in
        the falling edge, and a CPU budget of 60 minutes.

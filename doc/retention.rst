@@ -18,7 +18,7 @@ switch's source-gate voltage is reverse by 0.25 to 0.55 V, and at VSS in retenti
 
 The speed-up capacitors across the ladder keep their active ratio. In retention the tap therefore
 has a pole-zero pair at the time constant of the tap node, about 0.15 us, far above the retention
-loop's crossover (4.3 kHz to 0.63 MHz), and its tail is gone within a microsecond.
+loop's crossover (5.2 kHz to 0.65 MHz), and its tail is gone within a microsecond.
 
 Low-power legs
 --------------
@@ -39,8 +39,8 @@ a few per cent of 4 uA, exceeded the folding sinks' 62 nA margin and the folding
 tail; the output fell to 0.976 V at tt with the divider at 1/4.
 
 With no load at a cold corner the pass carries the ladder's 3.4 uA, and the output pole lies near
-15 kHz. The amplifier's 1/64 unit tail puts the crossover at 4.3 to 7.0 kHz there, with 60 to 74 deg of
-margin (design review N3).
+15 kHz. The amplifier's 1/64 unit tail puts the crossover at 5.2 to 10.3 kHz there, with 59.6 to 70.8 deg
+of margin (design review N3).
 
 At 85 C the fast pfets leak more than the low-power amplifier carries. An off pfet_01v8_lvt like the
 follower's, 96 um at L = 0.35 um, against a sink of 1/8 unit, raises HOT where that happens (ff_hot
@@ -68,27 +68,29 @@ RET is slowed where it acts:
 Figures
 -------
 
-From ``signoff run signoff/nelvo.toml`` in a clean clone at commit fc448fa (nominal part at each
+From ``signoff run signoff/nelvo.toml`` in a clean clone at commit dd216fd (nominal part at each
 corner unless a row has samples; amplifier, buffer and enhancer extracted, the rest schematic):
 
 ======================================== =============== ================================
 Row                                      Limit           Worst, where
 ======================================== =============== ================================
-ret_regulation, no load and 1 mA         1.067-1.133 V   1.1019 to 1.1301 V (ff_hot)
-ret_ground_current, no load              20 uA           14.52 uA (sf_cold), 11.25 uA least
-ret_phase_margin, 1 mA                   45 deg          62.5 deg (ff_hot)
-ret_phase_margin_noload                  45 deg          60.6 deg (tt); ss_cold not converged
-ret_undershoot, 0 to 1 mA in 10 us       100 mV          216.9 mV (tt), missed
-ret_overshoot, 1 mA to 0 in 10 us        100 mV          282.2 mV (ff_hot), missed
-ret_settling, 20 us after each edge      5 mV            161.8 mV (tt), missed
-ret_entry_low                            1.00 V          0.911 V (sf_cold, no load), missed
-ret_entry, 20 us after RET rises         1.067-1.133 V   1.0609 V (ss_cold), 1.1354 V (sf_cold)
-ret_exit_high                            1.45 V          1.4343 V (ff_hot, no load)
-ret_exit, 10 us after RET falls          1.379-1.45 V    1.3965 to 1.4244 V
+ret_regulation, no load and 1 mA         1.067-1.133 V   1.1019 to 1.1288 V (ff_hot)
+ret_accuracy, 30 parts at each corner    1.067-1.133 V   0.8817 (ss_cold) to 1.1565 V, missed
+ret_ground_current, no load              20 uA           14.33 uA (sf_cold), 10.82 uA least
+ret_phase_margin, 1 mA                   45 deg          62.2 deg (ff_hot)
+ret_phase_margin_noload                  45 deg          59.6 deg (sf_cold)
+ret_undershoot, 0 to 1 mA in 10 us       100 mV          215.9 mV (tt), missed
+ret_overshoot, 1 mA to 0 in 10 us        100 mV          275.2 mV (ff_hot), missed
+ret_settling, 20 us after each edge      5 mV            162.1 mV (tt), missed
+ret_entry_low                            1.00 V          0.921 V (sf_cold, no load), missed
+ret_entry, 20 us after RET rises         1.067-1.133 V   1.0642 V (ss_cold), 1.149 V (sf_cold)
+ret_exit_high                            1.45 V          1.4335 V (sf_cold, no load)
+ret_exit, 10 us after RET falls          1.379-1.45 V    1.3987 to 1.424 V
 ======================================== =============== ================================
 
 At ff_hot and fs_hot the retention ground current is that of the pass's leakage returned by the
-clamp, 282 uA and 679 uA with no load (``signoff sim signoff/nelvo.toml iq --samples 0``). What is
+clamp, 296 uA and 684 uA with no load (``signoff sim signoff/nelvo.toml iq --samples 0`` at 01e47e0, the
+same circuit). What is
 missed stands in ``signoff/pending`` with its figure, and its attempts are in doc/failures.rst.
 
 =========== =============================================================================

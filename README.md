@@ -7,7 +7,7 @@ current-mirror slew-rate enhancer lets a small source-follower buffer move the l
 quickly, and an adaptive bias raises the amplifier's current with the load. An output clamp returns
 the pass's leakage at the hot corners, so the output holds its level down to no load. A 5-bit trim
 set by pins corrects the reference and offset spread. RET selects a retention range of 1.10 V on the
-same trim, with the regulator's own current cut to about 14 uA at tt (doc/retention.rst).
+same trim, with the regulator's own current cut to about 14 uA at tt with no load (doc/retention.rst).
 
 The amplifier, buffer and enhancer are drawn (Magic, with the kit's device generators) and every
 bench simulates them as extracted from their layout; the bias, pass array, ladder and clamp are simulated
@@ -104,13 +104,14 @@ Figures beside the rows, from the same runs:
 | clamp level, output above its 0.5 mA value where the shunt sinks 10 uA | 47.2 mV | 53.5 mV | 34.3 mV | 71.5 mV | 5.2 mV |
 | highest output on a release from 0.5 mA to no load (clamp bench) | 1.4333 V | 1.4351 V | 1.5485 V | 1.4274 V | 1.6390 V |
 
-The retention rows, from `signoff run signoff/nelvo.toml` in a clean clone at commit fc448fa, are
-in doc/retention.rst: the output is held at 1.1019 to 1.1301 V at midscale with no load and 1 mA,
-the ground current with no load is 14.5 uA or less at tt and the cold corners, and the margin at
-1 mA is 62.5 deg or more; the retention step, the entry with no load at the cold corners and the
-accuracy after an entry are not met yet (`signoff/pending`). The mode cell moved some active
-figures in that run: undershoot 102.4 mV (tt), settling 10.89 mV (fs_hot), margin under mismatch
-55.1 deg (ff_hot), and the clamp's peak current under mismatch 2.02 uA at one sample at fs_hot.
+The retention rows, from `signoff run signoff/nelvo.toml` in a clean clone at commit dd216fd
+(amplifier, buffer and enhancer extracted, the rest schematic), are in doc/retention.rst: the
+output is held at 1.1019 to 1.1288 V at midscale with no load and 1 mA, the ground current with no
+load is 14.3 uA or less at tt and the cold corners, and the margin is 62.2 deg or more at 1 mA and
+59.6 deg or more with no load; the retention step, the entry with no load at the cold corners and
+the accuracy after an entry are not met yet (`signoff/pending`). The mode cell moved some active
+figures in that run: undershoot 103.5 mV (fs_hot), settling 9.73 mV (fs_hot), ground current at
+0.5 mA 47.7 uA (tt), margin under mismatch 52.8 deg (ff_hot), accuracy 1.3844 to 1.4189 V.
 
 The dynamic rows are specified from 0.5 mA. Below it the output holds its level down to no load:
 the pass regulates alone at tt and the cold corners, and the clamp returns the pass's leakage at

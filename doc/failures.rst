@@ -246,8 +246,9 @@ draws the load shift of its 500 model parts around that figure, gave 97.6 % at s
 specification's 99 % (``signoff sim signoff/nelvo.toml yield --corner sf_cold``). With the bias at
 1 unit it gave 98.4 %, at 3/4 unit 99.6 % with 116.9 mV of undershoot at fs_hot and 43.5 deg at the
 crossing, and at 7/8 unit 99.2 % with 113.6 mV and 47.1 deg. The bias is 7/8 unit, because the
-yield is the specification's row. The undershoot against its earlier 110.9 mV and the crossing
-margin stay open in ``signoff/pending``. A pull-up bias that rises only where the light-load sense
+yield is the specification's row. The crossing margin stays open in ``signoff/pending``; with the
+mode cell in, the undershoot reads 103.5 mV at fs_hot (clean-clone sign-off run at dd216fd), under
+its earlier 110.9 mV; what in the mode cell moved it was not traced. A pull-up bias that rises only where the light-load sense
 is on (the hot corners, where the undershoot is set) would separate the two, and is not built.
 
 Planted fault caught by no row once the clamp was in

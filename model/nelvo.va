@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
-    inout VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RET);
+    inout VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RET;
+    electrical VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RET;
     electrical integ, gate;
 
     // Every parameter is an instance parameter so that one deck can hold many
@@ -12,6 +12,7 @@ module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
     // feedback ladder
     (*type="instance"*) parameter real ladder_units = 553 from (0:inf);
     (*type="instance"*) parameter real midscale_units = 237 from (0:inf);
+    (*type="instance"*) parameter real shorted_units = 118 from [0:inf);
     (*type="instance"*) parameter real ladder_ohm = 408e3 from (0:inf);
     (*type="instance"*) parameter real trim_width = 0.01 from (0:inf);
 
@@ -57,7 +58,7 @@ module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
     (*type="instance"*) parameter real dc_gain = 1e6 from (0:inf);
     (*type="instance"*) parameter real gnode = 1e-3 from (0:inf);
 
-    real supply, bit4, bit3, bit2, bit1, bit0, code, beta_mid, dbeta, beta;
+    real supply, bit4, bit3, bit2, bit1, bit0, code, retention, kept, beta_mid, dbeta, beta, ladder;
     real overdrive, ipass, iload, iclamp, logi, vsd, vsd_pos, dtemp, drive, level, rail;
     real target, error, wu;
 
@@ -108,10 +109,15 @@ module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
         bit0 = 0.5 * (1 + tanh((V(TRIM0, VSS) - 0.5 * supply) / trim_width));
         code = 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0;
 
+        // retention range
+        retention = 0.5 * (1 + tanh((V(RET, VSS) - 0.5 * supply) / trim_width));
+        kept = (ladder_units - retention * shorted_units) / ladder_units;
+
         // ladder ratio
         beta_mid = midscale_units / ladder_units;
         dbeta = 1 / ladder_units;
-        beta = beta_mid - (code - 16) * dbeta;
+        beta = (beta_mid - (code - 16) * dbeta) / kept;
+        ladder = ladder_ohm * kept;
 
         // pass current
         overdrive = softplus(V(gate) / vslope);
@@ -120,7 +126,7 @@ module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
         // amplifier output level
         // The static law is fitted from 0.5 to 10 mA, so outside that range it
         // holds its end values, except for the triode term of the pass device.
-        iload = ipass - V(VOUT, VSS) / ladder_ohm;
+        iload = ipass - V(VOUT, VSS) / ladder;
         iclamp = within(iload, i_min, i_max, 0.05 * i_min);
         logi = ln(iclamp / i_ref);
         vsd = V(VIN, VOUT);
@@ -150,6 +156,6 @@ module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
         I(gate) <+ gnode * (V(gate) - gate_gain * (V(integ) + error));
         I(gate) <+ ddt(gnode / (`M_TWO_PI * fgate) * V(gate));
         I(VIN, VOUT) <+ ipass;
-        I(VOUT, VSS) <+ V(VOUT, VSS) / ladder_ohm;
+        I(VOUT, VSS) <+ V(VOUT, VSS) / ladder;
     end
 endmodule

@@ -30,6 +30,12 @@ TRIM_VIN_V = 1.80
 TRIM_TEMP_C = 27.0
 TRIM_LOAD_A = 0.005
 
+# retention below 0.4 mA is held by the output clamp, which the model leaves out
+RETENTION_CODES = (0, MIDSCALE, 31)
+RETENTION_VIN_V = 1.80
+RETENTION_TEMP_C = 27.0
+RETENTION_LOAD_A = 0.001
+
 # the supply of benches/sources.sp reaches VIN through 0.1 Ohm, which carries the load
 SUPPLY_OHM = 0.1
 
@@ -44,6 +50,7 @@ STEP_FIGURES = ("undershoot_mv", "settle_mv")
 FIXED = {
     "ladder_units": 553,
     "midscale_units": 237,
+    "shorted_units": 118,
     "ladder_ohm": 408e3,
     "trim_width": 0.01,
     "vin_nom": 1.8,
@@ -116,8 +123,10 @@ class ModelParameters:
 
 # model equations
 
-def beta(code):
-    return (FIXED["midscale_units"] - (code - MIDSCALE)) / FIXED["ladder_units"]
+def beta(code, ret=0):
+    """Ladder ratio; in retention the top shorted_units of the string are shorted."""
+    kept = FIXED["ladder_units"] - np.asarray(ret) * FIXED["shorted_units"]
+    return (FIXED["midscale_units"] - (code - MIDSCALE)) / kept
 
 
 def softplus(x):
@@ -186,13 +195,14 @@ def input_error(parameters, vin, temp, load, vout):
 def predict(parameters, points):
     """DC output of the model at each point, solved in Python as the simulator would."""
     code = np.array([point.code for point in points])
+    ret = np.array([point.ret for point in points])
     vin = np.array([point.vin for point in points], dtype=float)
     temp = np.array([point.temp for point in points], dtype=float)
     load = np.array([point.load for point in points], dtype=float)
     vref = np.array([point.vref for point in points], dtype=float)
 
     def excess(vout):
-        return (vref + input_error(parameters, vin, temp, load, vout)) / beta(code) - vout
+        return (vref + input_error(parameters, vin, temp, load, vout)) / beta(code, ret) - vout
 
     # the excess falls as the output rises, from above zero at -1 V to below it above VIN
     low = np.full(len(points), -1.0)
@@ -223,12 +233,28 @@ def fit_points(vdd, temp):
     return unique
 
 
+def retention_points():
+    return [Point(code, RETENTION_VIN_V, RETENTION_TEMP_C, RETENTION_LOAD_A, ret=1) for code in RETENTION_CODES]
+
+
 def _same(one, other):
     return (one.code == other.code and abs(one.vin - other.vin) < 1e-9 and abs(one.temp - other.temp) < 1e-9
             and abs(one.load - other.load) < 1e-12 and abs(one.vref - other.vref) < 1e-9)
 
 
 # transistor runs
+
+def retained(points):
+    """True for points all in retention, False for points all active; a deck holds one range."""
+    modes = {point.ret for point in points}
+    if len(modes) != 1 or not modes <= {0, 1}:
+        raise BenchError(f"the points of one deck must share RET at 0 or 1, not {sorted(modes)}")
+    return modes == {1}
+
+
+def mode_lines(points):
+    return ["alter VRETC dc=1"] if retained(points) else []
+
 
 def transistor_deck(setup, points, title="nelvo model fit"):
     control = [f"print v(vout) v({LEVEL_NET})" if line == "print v(vout)" else line
@@ -381,9 +407,9 @@ def load_lines():
 
 
 def instance_line(name, nodes, parameters, **overrides):
-    """One model instance on nodes (VIN VSS VOUT VREF TRIM4..TRIM0), with its own parameters."""
-    if len(nodes) != 9:
-        raise BenchError(f"the model has 9 ports, {len(nodes)} nodes given")
+    """One model instance on nodes (VIN VSS VOUT VREF TRIM4..TRIM0 RET), with its own parameters."""
+    if len(nodes) != 10:
+        raise BenchError(f"the model has 10 ports, {len(nodes)} nodes given")
     unknown = set(overrides) - {field.name for field in fields(parameters)}
     if unknown:
         raise BenchError(f"no model parameter {', '.join(sorted(unknown))}")
@@ -400,7 +426,7 @@ def model_netlist(setup, title, parameters, load="dc 0.5m"):
         f'.include "{harness.SOURCES}"',
         *load_lines(),
         "",
-        instance_line("xdut", ["vin", "0", "vout", "vref", "t4", "t3", "t2", "t1", "t0"], parameters),
+        instance_line("xdut", ["vin", "0", "vout", "vref", "t4", "t3", "t2", "t1", "t0", "ret"], parameters),
         f"CL vout 0 {harness.LOAD_CAP}",
         f"IL vout 0 {load}",
         "",
@@ -414,7 +440,7 @@ def model_netlist(setup, title, parameters, load="dc 0.5m"):
 def model_deck(setup, parameters, points, title="nelvo model operating points"):
     lines = model_netlist(setup, title, parameters)
     lines += [".control", "set num_threads=1", "set numdgt=10", "save vout"]
-    lines += harness.op_lines(points)
+    lines += mode_lines(points) + harness.op_lines(points)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

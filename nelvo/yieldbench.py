@@ -43,8 +43,8 @@ def _parts(parameters, draws, trim_nodes):
     lines = []
     for index, part in enumerate(draws):
         lines.append(f"VR{index} vref{index} 0 {part.vref:.9g}")
-        lines.append(model.instance_line(f"N{index}", ["vin", "0", f"out{index}", f"vref{index}", *trim_nodes(index)],
-                                         parameters, vos=part.vos, rload=part.rload))
+        nodes = ["vin", "0", f"out{index}", f"vref{index}", *trim_nodes(index), "0"]
+        lines.append(model.instance_line(f"N{index}", nodes, parameters, vos=part.vos, rload=part.rload))
         lines.append(f"G{index} out{index} 0 load 0 1")
     return lines
 

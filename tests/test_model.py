@@ -82,7 +82,8 @@ class FakeSimulator:
                 state["temp"] = float(match[1])
             elif match := re.fullmatch(rf"echo ({harness.MARKER} (\d+))", line):
                 code = sum(state[f"bit{bit}"] << bit for bit in range(5))
-                marked.append((match[1], int(match[2]), Point(code, state["VS"], state["temp"], state["IL"], state["VR"])))
+                point = Point(code, state["VS"], state["temp"], state["IL"], state["VR"], int(state.get("VRETC", 0)))
+                marked.append((match[1], int(match[2]), point))
         vouts = model.predict(parameters, [point for _, _, point in marked]) if marked else []
         out = ["Circuit: fake"]
         for (mark, index, point), vout in zip(marked, vouts):
@@ -140,6 +141,34 @@ def test_fit_points(vdd, temp, count):
     assert Point(31, 1.55, temp, 0.010) in points and Point(31, 1.60, temp, 0.010) in points
     assert Point(16, 1.80, 27.0, 0.005) in points
     assert all(point.vref == harness.REFERENCE_V for point in points)
+    assert not any(point.ret for point in points)
+
+
+def test_retention_points():
+    points = model.retention_points()
+    assert [point.code for point in points] == [0, 16, 31]
+    assert all((point.vin, point.temp, point.load, point.ret) == (1.80, 27.0, 0.001, 1) for point in points)
+
+
+# retention
+
+def test_beta_retention():
+    codes = np.arange(32)
+    assert model.beta(16, 1) == pytest.approx(237 / 435)
+    assert np.allclose(model.beta(codes, 1), model.beta(codes) * 553 / 435, rtol=1e-15)
+    assert (model.beta(codes, 0) == model.beta(codes)).all()
+
+
+@pytest.mark.parametrize("parameters", [ModelParameters(), COLD], ids=["plain", "cold"])
+def test_predict_retention(parameters):
+    # the input error of these parts hardly moves between the two outputs, so the
+    # range ratio holds within a few tenths of a millivolt
+    active = [Point(code, 1.8, 27.0, 0.001) for code in (0, 16, 31)]
+    held = [replace(point, ret=1) for point in active]
+    ratio = model.predict(parameters, held) / model.predict(parameters, active)
+    assert ratio == pytest.approx(np.full(3, 435 / 553), abs=3e-4)
+    if parameters == ModelParameters():
+        assert model.predict(parameters, held)[1] == pytest.approx(0.6 * 435 / 237, abs=1e-5)
 
 
 # fit
@@ -205,16 +234,16 @@ def test_load_lines_without_osdi(tmp_path, monkeypatch):
 
 
 def test_instance_line():
-    nodes = ["vin", "0", "out7", "ref7", "t4", "t3", "t2", "t1", "t0"]
+    nodes = ["vin", "0", "out7", "ref7", "t4", "t3", "t2", "t1", "t0", "ret7"]
     line = model.instance_line("part7", nodes, HOT, vos=0.0123)
     words = line.split()
-    assert words[:11] == ["Npart7", *nodes, model.CARD]
+    assert words[:12] == ["Npart7", *nodes, model.CARD]
     assert "vos=0.0123" in words and f"kpass={HOT.kpass:.9g}" in words
-    assert len(words) == 11 + len(fields(ModelParameters))
+    assert len(words) == 12 + len(fields(ModelParameters))
     with pytest.raises(BenchError, match="no model parameter"):
         model.instance_line("part7", nodes, HOT, vref=0.6)
-    with pytest.raises(BenchError, match="9 ports"):
-        model.instance_line("part7", nodes[:8], HOT)
+    with pytest.raises(BenchError, match="10 ports"):
+        model.instance_line("part7", nodes[:9], HOT)
 
 
 def test_transistor_deck(setup):
@@ -224,12 +253,21 @@ def test_transistor_deck(setup):
     assert ".options noopiter" in lines and "xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo" in lines
 
 
+def test_decks_hold_one_range(setup, osdi):
+    mixed = [Point(16, 1.8, 27.0, 0.001), Point(16, 1.8, 27.0, 0.001, ret=1)]
+    with pytest.raises(BenchError, match="share RET"):
+        model.model_deck(setup, HOT, mixed)
+
+
 def test_model_deck(setup, osdi):
     lines = model.model_deck(setup, HOT, [Point(16, 1.8, 27.0, 0.005)]).splitlines()
     assert f'.include "{harness.SOURCES}"' in lines and f"pre_osdi {osdi}" in lines
     assert ".param vdd=1.8" in lines and "CL vout 0 1n" in lines
-    assert any(line.startswith("Nxdut vin 0 vout vref t4 t3 t2 t1 t0 ") for line in lines)
+    assert any(line.startswith(f"Nxdut vin 0 vout vref t4 t3 t2 t1 t0 ret {model.CARD} ") for line in lines)
     assert not any(".include" in line and "header" in line for line in lines)
+    assert "alter VRETC dc=1" not in lines
+    held = model.model_deck(setup, HOT, model.retention_points()).splitlines()
+    assert held.count("alter VRETC dc=1") == 1 and held.index("alter VRETC dc=1") < held.index("op")
 
 
 def test_parse_levels():
@@ -370,6 +408,42 @@ def test_model_in_ngspice(compiled, tmp_path):
         assert volts == pytest.approx(0.6 / model.beta(point.code), abs=1e-5)
     assert vouts[1] == pytest.approx(0.6 * 553 / 253, abs=1e-5)
     assert vouts[2] == pytest.approx(0.6 * 553 / 222, abs=1e-5)
+
+
+def test_model_retention_in_ngspice(compiled, tmp_path):
+    setup = harness.Setup(Path("/unused"), Path("/unused"), (), tmp_path, "", "", 1.8, 27.0)
+    plain = ModelParameters()
+    held = model.retention_points()
+    active = [replace(point, ret=0) for point in held]
+    vouts = model.simulate_model(harness.run_ngspice, setup, plain, held, "held")
+    assert vouts[1] == pytest.approx(0.6 * 435 / 237, abs=1e-5)
+    for point, volts in zip(held, vouts):
+        assert volts == pytest.approx(0.6 / model.beta(point.code, 1), abs=1e-5)
+    ratio = np.array(vouts) / model.simulate_model(harness.run_ngspice, setup, plain, active, "active")
+    assert ratio == pytest.approx(np.full(3, 435 / 553), abs=1e-6)
+
+
+def test_model_retention_threshold(compiled, tmp_path):
+    # RET is read against half the supply, as the trim pins are
+    setup = harness.Setup(Path("/unused"), Path("/unused"), (), tmp_path, "", "", 1.8, 27.0)
+    levels = (0.0, 0.45, 0.55, 1.0)
+    lines = model.model_netlist(setup, "nelvo model, RET threshold", ModelParameters(), load="dc 1m")
+    lines += [".control", "set num_threads=1", "set numdgt=10", "save vout"]
+    for index, level in enumerate(levels):
+        lines += [f"alter VRETC dc={level:g}", "destroy all", "op", f"echo {harness.MARKER} {index}", "print v(vout)"]
+    lines += [".endc", ".end", ""]
+    text = harness.run_ngspice("\n".join(lines), tmp_path, "threshold")
+    vouts = harness.parse_points(text, len(levels))
+    assert vouts[0] == pytest.approx(1.400, abs=1e-5) and vouts[1] == pytest.approx(vouts[0], abs=1e-7)
+    assert vouts[3] == pytest.approx(0.6 * 435 / 237, abs=1e-5) and vouts[2] == pytest.approx(vouts[3], abs=1e-7)
+
+
+@pytest.mark.parametrize("parameters", [COLD, HOT], ids=["cold", "hot"])
+def test_model_matches_equations_in_retention(compiled, tmp_path, parameters):
+    setup = harness.Setup(Path("/unused"), Path("/unused"), (), tmp_path, "", "", 1.8, 27.0)
+    points = model.retention_points() + [Point(9, 1.65, -20.0, 0.005, 0.61, 1), Point(31, 1.95, 85.0, 0.010, ret=1)]
+    vouts = model.simulate_model(harness.run_ngspice, setup, parameters, points, "equations")
+    assert np.abs(np.array(vouts) - model.predict(parameters, points)).max() < 2e-6
 
 
 @pytest.mark.parametrize("parameters", [COLD, HOT], ids=["cold", "hot"])

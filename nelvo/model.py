@@ -35,6 +35,7 @@ RETENTION_CODES = (0, MIDSCALE, 31)
 RETENTION_VIN_V = 1.80
 RETENTION_TEMP_C = 27.0
 RETENTION_LOAD_A = 0.001
+RETENTION_STATE = harness.ROOT / "benches" / "retention_state.sp"
 
 # the supply of benches/sources.sp reaches VIN through 0.1 Ohm, which carries the load
 SUPPLY_OHM = 0.1
@@ -259,7 +260,17 @@ def mode_lines(points):
 def transistor_deck(setup, points, title="nelvo model fit"):
     control = [f"print v(vout) v({LEVEL_NET})" if line == "print v(vout)" else line
                for line in harness.op_lines(points)]
-    return harness.control_deck(setup, title, control, saved=f"vout {LEVEL_NET}")
+    if not retained(points):
+        return harness.control_deck(setup, title, control, saved=f"vout {LEVEL_NET}")
+
+    # a retention op starts from the mode cell's retention state, where gmin
+    # stepping alone can stall
+    lines = harness.netlist(setup, f"{title}, retention")
+    lines += [f'.include "{RETENTION_STATE}"', ""]
+    lines += [".control", "set num_threads=1", "set numdgt=10", f"save vout {LEVEL_NET}"]
+    lines += mode_lines(points) + control
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def parse_levels(text, count):

@@ -251,10 +251,24 @@ def test_transistor_deck(setup):
     lines = model.transistor_deck(setup, points).splitlines()
     assert lines.count(f"print v(vout) v({model.LEVEL_NET})") == 2
     assert ".options noopiter" in lines and "xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo" in lines
+    assert "alter VRETC dc=1" not in lines
+    assert not any("retention_state" in line for line in lines)
+
+
+def test_transistor_deck_retention(setup):
+    lines = model.transistor_deck(setup, model.retention_points()).splitlines()
+    assert f'.include "{model.RETENTION_STATE}"' in lines
+    assert lines.index(f'.include "{model.RETENTION_STATE}"') < lines.index(".control")
+    assert lines.count("alter VRETC dc=1") == 1
+    assert lines.index("alter VRETC dc=1") < lines.index("op")
+    assert lines.count(f"print v(vout) v({model.LEVEL_NET})") == 3
+    assert model.RETENTION_STATE.is_file()
 
 
 def test_decks_hold_one_range(setup, osdi):
     mixed = [Point(16, 1.8, 27.0, 0.001), Point(16, 1.8, 27.0, 0.001, ret=1)]
+    with pytest.raises(BenchError, match="share RET"):
+        model.transistor_deck(setup, mixed)
     with pytest.raises(BenchError, match="share RET"):
         model.model_deck(setup, HOT, mixed)
 
@@ -303,26 +317,51 @@ def test_main(environ, osdi, capsys):
     assert max(found["err_mv"]) < 1e-3
     assert found["undershoot_mv"] == [80.0]
     assert found["model_undershoot_mv"][0] == pytest.approx(80.0, rel=model.STEP_TOLERANCE)
-    assert simulator.runs[:2] == ["transistors", "transistor_step"] and simulator.runs[-1] == "model"
+    assert len(found["ret_err_mv"]) == 3
+    assert max(found["ret_err_mv"]) < 1e-3
+    assert simulator.runs[:3] == ["transistors", "transistor_step", "transistors_ret"]
+    assert simulator.runs[-2:] == ["model", "model_ret"]
     folder = Path(environ["SIGNOFF_DIR"])
     assert (folder / "model.txt").read_text().startswith("vos ")
-    assert len((folder / "points.txt").read_text().splitlines()) == 1 + 76 + 2
+    lines = (folder / "points.txt").read_text().splitlines()
+    assert len(lines) == 1 + 76 + 2 + 3
+    assert [line.split()[:2] for line in lines[-3:]] == [["retention", "0"], ["retention", "16"], ["retention", "31"]]
 
 
 def test_main_worst_per_code(environ, osdi, capsys, monkeypatch):
     # a model 2 mV high at one point of code 5 shows in that code's figure only
     simulate_model = model.simulate_model
 
-    def shifted(*args, **kwargs):
-        values = simulate_model(*args, **kwargs)
-        values[5] += 0.002
+    def shifted(simulate, setup, parameters, points, name="model"):
+        values = simulate_model(simulate, setup, parameters, points, name)
+        if name == "model":
+            values[5] += 0.002
         return values
 
     monkeypatch.setattr(model, "simulate_model", shifted)
     assert modelbench.main(environ, FakeSimulator()) == 0
-    errors = figures(capsys.readouterr().out)["err_mv"]
+    found = figures(capsys.readouterr().out)
+    errors = found["err_mv"]
     assert errors[5] == pytest.approx(2.0, abs=1e-3)
     assert max(errors[:5] + errors[6:]) < 1e-3
+    assert max(found["ret_err_mv"]) < 1e-3
+
+
+def test_main_retention_error(environ, osdi, capsys, monkeypatch):
+    # a model 3 mV low in retention at midscale shows in the second retention figure only
+    simulate_model = model.simulate_model
+
+    def shifted(simulate, setup, parameters, points, name="model"):
+        values = simulate_model(simulate, setup, parameters, points, name)
+        if name == "model_ret":
+            values[1] -= 0.003
+        return values
+
+    monkeypatch.setattr(model, "simulate_model", shifted)
+    assert modelbench.main(environ, FakeSimulator()) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ret_err_mv"][1] == pytest.approx(3.0, abs=1e-3)
+    assert max(found["ret_err_mv"][0], found["ret_err_mv"][2], *found["err_mv"]) < 1e-3
 
 
 @pytest.mark.parametrize("faults, fail", [
@@ -333,9 +372,16 @@ def test_main_worst_per_code(environ, osdi, capsys, monkeypatch):
     ({("transistor_step", "step"): "drop"}, None),
     ({("model", 12): "drop"}, None),
     ({("model_step1", "step"): "drop"}, None),
+    ({("transistors_ret", 1): "drop"}, None),
+    ({("transistors_ret", 2): "nan"}, None),
+    ({("transistors_ret", 0): "drop level"}, None),
+    ({("model_ret", 2): "drop"}, None),
+    ({("model_ret", 0): "-inf"}, None),
     ({}, "transistors"),
     ({}, "transistor_step"),
+    ({}, "transistors_ret"),
     ({}, "model"),
+    ({}, "model_ret"),
 ])
 def test_main_failed(environ, osdi, capsys, faults, fail):
     assert modelbench.main(environ, FakeSimulator(faults=faults, fail=fail)) == 1

@@ -3,10 +3,10 @@ Verilog-A model
 
 The module ``nelvo`` in ``model/nelvo.va`` stands in for the regulator in system and yield
 simulations. It has the ports of the macro and takes the same pins: a supply, a reference, five
-trim levels and the tile's load on VOUT. OpenVAF compiles it with ``make model`` into
-``build/model/nelvo.osdi``, which ngspice loads with ``pre_osdi`` before the netlist is read. The
-model is fitted at each corner to the transistor circuit by the model bench, and the yield bench
-runs the trim procedure on it.
+trim levels, the retention pin and the tile's load on VOUT. OpenVAF compiles it with
+``make model`` into ``build/model/nelvo.osdi``, which ngspice loads with ``pre_osdi`` before the
+netlist is read. The model is fitted at each corner to the transistor circuit by the model bench,
+and the yield bench runs the trim procedure on it.
 
 Every parameter is an instance parameter. A model card sets the fixed ones, and each instance
 line carries the fitted ones, so that one deck can hold many parts with their own reference and
@@ -24,11 +24,13 @@ Ports
    * - VIN, VSS
      - Supply. The pass current flows from VIN to VOUT.
    * - VOUT
-     - Output, with the ladder's 408 kOhm to VSS
+     - Output, with the ladder's 408 kOhm to VSS (321 kOhm in retention)
    * - VREF
      - Reference, read as a voltage, no current
    * - TRIM4..TRIM0
      - Trim levels, read against half the supply, no current
+   * - RET
+     - Retention range when high, read against half the supply, no current
 
 Equations
 ---------
@@ -44,16 +46,29 @@ The ladder ratio follows the unit counts of the feedback ladder (Feedback ladder
 
     beta(code) = beta_mid - (code - 16) * dbeta
 
+RET becomes a bit through the same threshold. In retention the switch shorts the top 118 units of
+the string (``shorted_units``), and the trim section lies below it (Retention range, One trim for
+both ranges). The ratio and the ladder's resistance therefore follow from the units that are kept::
+
+    ret    = (1 + tanh((V(RET) - V(VIN)/2) / trim_width)) / 2
+    kept   = (553 - 118*ret) / 553
+    beta   = beta(code) / kept
+    ladder = 408 kOhm * kept
+
+With RET high the ratio is beta(code)·553/435, so the output is 435/553 of the active output at
+every code (1.1013 V at midscale with VREF at 0.600 V). With RET at VSS, ``kept`` is exactly 1 and
+the model gives the active output unchanged.
+
 The output settles at the target
 
 .. math::
 
    V_{OUT} = \frac{V_{REF} + v_{os} + line\,(V_{IN} - 1.8) + tc_1\,\Delta T + tc_2\,\Delta T^2
-             - r_{load}\,I_{LOAD} + e_{rail}}{\beta(code)}
+             - r_{load}\,I_{LOAD} + e_{rail}}{\beta}
 
 where :math:`\Delta T` is ``$temperature`` less 27 C and :math:`I_{LOAD}` is the pass current less
 the ladder current. Every term of the numerator is referred to the amplifier input, so a drift
-scales with the trim code as it does in the circuit.
+scales with the trim code and the range as it does in the circuit.
 
 The last term is the gain that the error amplifier loses near either rail of its output A. In the
 transistors the input error grows by a factor e for every 40 to 60 mV that A comes closer to VSS at
@@ -152,6 +167,9 @@ Parameters
      - Fit, load step
    * - ladder_units, midscale_units
      - 553 and 237 units
+     - Fixed
+   * - shorted_units
+     - 118 units, shorted in retention
      - Fixed
    * - ladder_ohm
      - 408 kOhm, the ladder at 27 C
@@ -260,9 +278,16 @@ the corner supply is the dropout point inside the range. A second run applies th
 step bench (0.5 to 10 mA in 1 us into 1 nF) up to the end of the heavy-load plateau, with a 10 ns
 time step, which reads the undershoot within 0.1 mV of the step bench's 2 ns.
 
-The bench then fits the model, simulates it in one ngspice run at the same points with the same
-sources, and writes ``model.txt`` (the parameters) and ``points.txt`` (each point with both
-outputs, and the step figures) into its run folder.
+A third run reads the transistors in retention at codes 0, 16 and 31, at 1.80 V, 27 C and 1 mA, on
+the corner's process. Each of these operating points starts from the retention state of the mode
+cell, as in the retention bench, because gmin stepping alone can stall there. The load is 1 mA,
+because below 0.4 mA the output clamp holds the output in retention, and the model does not
+describe the clamp.
+
+The bench then fits the model to the active points only and simulates it with the same sources in
+one ngspice run at the active points and in another at the retention points. It writes
+``model.txt`` (the parameters) and ``points.txt`` (each point with both outputs, the step figures,
+and the retention points on lines that begin with ``retention``) into its run folder.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +302,13 @@ outputs, and the step figures) into its run folder.
      - Undershoot of the transistors for the load step
    * - ``model_undershoot_mv``
      - Undershoot of the fitted model for the same step
+   * - ``ret_err_mv``
+     - Three lines, for codes 0, 16 and 31 in retention, each the difference between model and
+       transistors
 
 The bench exits non-zero and prints no figure when a setting, the netlist or the compiled model is
-missing, ngspice fails or reports a failed operating point, a value is missing or garbled, the fit
-finds no dropout, or the model's undershoot cannot be matched.
+missing, ngspice fails or reports a failed operating point in either range, a value is missing
+or garbled, the fit finds no dropout, or the model's undershoot cannot be matched.
 
 Results
 -------
@@ -333,3 +361,7 @@ supply rejection and no noise, its pins draw no current, and it holds no mismatc
 part's offset and load shift are given to it as ``vos`` and ``rload``. Its settling after the load
 step is cleaner than the circuit's, whose tail comes from the bias and the slow poles that the model
 leaves out.
+
+In retention the model scales the ladder ratio and keeps the amplifier terms of the active fit. It
+does not describe the low-power legs of the retention range or the clamp that holds the output
+below 0.4 mA, so it is compared with the transistors in retention at 1 mA only.

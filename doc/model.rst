@@ -212,7 +212,7 @@ to converge.
 Fit
 ---
 
-The fit takes one reading of VOUT and of the amplifier output A (``xdut.xcore.a``) at each point of
+The fit takes one reading of VOUT and of the amplifier output A (``xdut.a``) at each point of
 the bench, in three steps.
 
 1. The drive law is fitted to VIN less A by least squares. A triode term that comes out zero or

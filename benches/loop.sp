@@ -9,8 +9,8 @@ xbuf vin 0 a gdrive sns na iadp pbu nbu nelvo_buf
 xsre 0 gdrive sns nbu na nelvo_sre
 xpass vin 0 gpass vout iadp nelvo_pass
 xladder vout fb t4 t3 t2 t1 t0 rsg vin 0 nelvo_ladder
-xclamp vin 0 vout a gpass pea nea start nelvo_clamp
-xmode vin 0 ret vout a iadp pbias pcas nbias ncas rsg pea nea pbu nbu nelvo_mode
+xclamp vin 0 vout a gpass pbu nbu start clb nelvo_clamp
+xmode vin 0 ret vout a iadp pbias pcas nbias ncas rsg pea nea pbu nbu fbin vref clb nelvo_mode
 CL vout 0 1n
 IL vout 0 {iload}
 

@@ -1,4 +1,4 @@
-.subckt nelvo_clamp VIN VSS VOUT A G PBIAS NBIAS START
+.subckt nelvo_clamp VIN VSS VOUT A G PBIAS NBIAS START B
 
 * catch at the top of A
 * gate on PBIAS, so it carries a unit/4 only with A at VIN and falls e-fold for each 59 mV

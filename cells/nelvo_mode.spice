@@ -1,4 +1,4 @@
-.subckt nelvo_mode VIN VSS RET VOUT A IADP PBIAS PCAS NBIAS NCAS RSG PEA NEA PBU NBU
+.subckt nelvo_mode VIN VSS RET VOUT A IADP PBIAS PCAS NBIAS NCAS RSG PEA NEA PBU NBU FB VREF CLB
 
 * retention switch gate, slowed both ways: 1/8 unit into 1.5 pF, 0.17 V/us at tt
 XGN RSG RET GN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -110,6 +110,55 @@ XPBD PBU PBU VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd
 * bias falls with the fixed bias and its mirror error stays under the folding margin
 XDS IADP RLP DIV VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDV DIV DIV VSS VSS sky130_fd_pr__nfet_01v8 W=480 L=1 nf=60 ad=69.6 as=70.7 pd=497 ps=505
+
+* retention booster: a pair of its own on FB and VREF, on only with the low-power amplifier;
+* each side is split in two halves, and one half's current is compared with twice the other
+* side's half, so that current flows onto A only once FB stands more than nVt ln 2 from VREF;
+* the threshold is a ratio of like devices, and inside it the low-power loop keeps its gain
+* tail 1/4 unit, switched in its feed
+XRT TB1 PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRTS TB ACT TB1 VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair in its own well on the tail, halves of 4 um2 at W/L 16 for a sharp threshold
+XR1A D1 FB TB TB sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR1B E1 FB TB TB sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2A D2 VREF TB TB sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2B E2 VREF TB TB sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* references, and twice each side's half sunk from the other side's
+XRE1 E1 E1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRE2 E2 E2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRH1 D1 E2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRH2 D2 E1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output low: the excess of the FB side pulls A down, once; more overshoots after the release
+XRD1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRO1 A D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output high: the excess of the VREF side pushes A up, twice, so the clamp's catch passes it
+* to the shunt
+XRD2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRM2 P2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP2 P2 P2 VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRO2 A P2 VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* retention catch: a second catch on A, 32 times the clamp's width over length, joined to the
+* clamp's B once the retention switch's gate has fallen, so that in retention the clamp holds
+* A some 0.1 V lower, where the amplifier's cascode load is still out of triode
+XRC RCD PEA A VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XRCS CLB RSGB RCD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffer at HOT in retention: seven more units on NBU, fed in as z falls, so that the pull-up
+* holds G near VIN while the clamp holds A lower, and the pass leaks no more into the clamp
+XNBH NBH PBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=56 L=2 nf=8 ad=8.12 as=9.28 pd=59.5 ps=68.0
+XNBHC NBHC PCAS NBH VIN sky130_fd_pr__pfet_01v8_lvt W=28 L=1 nf=4 ad=4.06 as=4.64 pd=30.0 ps=34.6
+XNBH1 NBHS LKB NBHC VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBH2 NBU Z NBHS VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clamp compensation at HOT in retention: 6 pF more from B to VOUT, joined from the rise of
+* RET, because with the stronger catch and pull-up the clamp loop rang at 20 us; the plate is
+* tied to VSS elsewhere, so that it neither floats in an operating point nor holds B up at the
+* cold corners
+XRCM RCM RSGB RCH VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCH RCH HOT CLB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCL RCH LKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRCC RCM VOUT sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * wire loads
 CWR RSG VSS 5f

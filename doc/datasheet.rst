@@ -211,8 +211,8 @@ Retention range
 ---------------
 
 RET high selects the retention range: 435/553 of the active output at the same trim code, 1.10 V
-for 1.400 V, for loads of 0 to 1 mA (doc/retention.rst). Figures from ``signoff run
-signoff/nelvo.toml`` in a clean clone at commit dd216fd, amplifier, buffer and enhancer extracted,
+for 1.400 V, for loads of 0 to 1 mA (doc/retention.rst). Figures from ``signoff sim
+signoff/nelvo.toml`` at each corner at commit f7d23d5, amplifier, buffer and enhancer extracted,
 the rest schematic; the rows marked missed are open in ``signoff/pending``.
 
 .. list-table::
@@ -224,41 +224,40 @@ the rest schematic; the rows marked missed are open in ``signoff/pending``.
      - Worst, where
    * - output at midscale, no load and 1 mA (ret_regulation)
      - 1.067 to 1.133 V
-     - 1.1019 to 1.1288 V (ff_hot)
+     - 1.1002 to 1.107 V (tt)
    * - output after the active trim, 30 parts a corner (ret_accuracy)
      - 1.067 to 1.133 V
-     - 0.8817 to 1.1565 V, missed
+     - 1.0729 (ss_cold) to 1.1317 V (ff_hot)
    * - ground current with no load, tt and cold corners (ret_ground_current)
      - 20 uA
-     - 14.33 uA (sf_cold)
+     - 16.28 uA (sf_cold)
    * - phase margin at 1 mA (ret_phase_margin)
      - 45 deg
-     - 62.2 deg (ff_hot)
+     - 58.8 deg (ff_hot)
    * - phase margin with no load, tt and cold corners (ret_phase_margin_noload)
      - 45 deg
-     - 59.6 deg (sf_cold)
+     - 59.4 deg (sf_cold)
    * - undershoot and overshoot, 0 to 1 mA and back in 10 us (ret_undershoot, ret_overshoot)
      - 100 mV
-     - 215.9 mV (tt), 275.2 mV (ff_hot), missed
+     - 185.1 mV (tt), 236.1 mV (ss_cold), missed; undershoot met at ff_hot and fs_hot (9.6 mV), overshoot at fs_hot (31.1 mV)
    * - distance from final 20 us after each edge (ret_settling)
      - 5 mV
-     - 162.1 mV (tt), missed
+     - 184.6 mV (ss_cold), missed; met at ff_hot and fs_hot
    * - lowest output after RET rises (ret_entry_low)
      - 1.00 V
-     - 0.921 V (sf_cold, no load), missed
+     - 0.9914 V (sf_cold, no load), missed
    * - output 20 us after RET rises (ret_entry)
      - 1.067 to 1.133 V
-     - 1.0642 V (ss_cold), 1.149 V (sf_cold), missed
+     - 1.0816 V (ss_cold) to 1.1228 V (tt)
    * - highest output after RET falls (ret_exit_high)
      - 1.45 V
-     - 1.4335 V (sf_cold)
+     - 1.433 V (ff_hot)
    * - output 10 us after RET falls (ret_exit)
      - 1.379 to 1.45 V
-     - 1.3987 to 1.424 V
+     - 1.3985 to 1.431 V
 
 With no load at ff_hot and fs_hot the retention ground current is the pass's leakage returned by
-the clamp, 296 uA and 684 uA (``signoff sim signoff/nelvo.toml iq --samples 0`` at 01e47e0, the same
-circuit).
+the clamp, 457 uA and 871 uA (``signoff sim signoff/nelvo.toml iq --samples 0`` at f7d23d5).
 
 Overshoots and start-up
 -----------------------

@@ -333,8 +333,9 @@ With no load only the ladder's 3.4 uA pulls the output down when the tap moves, 
    its target, and the low-power amplifier, slewing A into 6 pF with tens of nA, recovers the
    undershoot over more than 100 us.
 
-The fourth is built. ret_entry and ret_entry_low stay open at the cold corners; the trim bench's
-readings after an entry with no load at -20 C are low for the same reason (ret_accuracy).
+The fourth is built. With the retention booster and the second catch (Retention accuracy after
+the entry) ret_entry is met at every corner, and ret_entry_low stays open at sf_cold with no
+load, 0.9914 V.
 
 Retention load step
 -------------------
@@ -348,10 +349,13 @@ the low-power amplifier delivers tens of nA into it. Three versions:
    the overshoot of the falling edge is 155 to 192 mV there, and the output takes more than 100 us
    to come back, because only the ladder's 3.4 uA and the clamp pull it down.
 3. Divided by 4: 244 mV at tt, and the folding nodes collapsed at 1 mA.
+4. The retention booster (built, Retention range, "Large errors and the clamp in retention"):
+   185 mV at tt, 176 mV at ss_cold and 150 mV at sf_cold, and met at ff_hot and fs_hot, where
+   the amplifier keeps its active lines and the HOT buffer feed holds G; the booster acts only
+   beyond its threshold, and a stronger pull on A overshot after it let go.
 
-A Miller capacitor switched smaller in retention, or a retention amplifier whose slew current
-rises with its input error, would address it; neither is built, since the amplifier is drawn and
-a change to it goes into its layout.
+A Miller capacitor switched smaller in retention would address the rest; it is not built, since
+the amplifier is drawn and a change to it goes into its layout.
 
 Sign-off runs lost to a stale fault patch, a pending key and the CPU budget
 ---------------------------------------------------------------------------
@@ -363,3 +367,55 @@ The run took 102 CPU-minutes against the budget of 90, so the trim bench's reten
 cut to one supply. The second run (at 8be880a) failed only because the key of one pending row was
 longer than the padding and ran into its reason, so signoff could not read it; the key is now
 separated from its reason by spaces.
+
+Retention accuracy after the entry
+----------------------------------
+
+The trim bench reads the retention output 100 us after an entry that coincides with the load's
+fall from 10 mA to no load. At 01e47e0 it read 0.8817 V (ss_cold) to 1.1565 V (fs_hot) over 30
+parts. Reading the waveforms of the failing parts showed three causes: after the entry the
+low-power amplifier left A near VIN and slewed it down at about 10 mV/us while the output
+drained through the ladder; a clamp's B charged during the entry stayed up with only the
+low-power offset to discharge it; and where the clamp holds the output (fs at -20 C, 85 C) it
+did so with A about 0.2 V below VIN, where the amplifier's cascode load is in triode and one
+part needed 21 mV more at FB than at 1 mA. Versions, each run on the failing parts of that run
+with their own mismatch (``signoff sim`` decks replayed with the kit's start-up file):
+
+1. A booster pair whose thresholds were NBIAS sinks against a PBIAS tail: the ratio of the two
+   kinds of device put the threshold near 55 mV at FB at ss_cold, and a W = 2 um pair half was
+   50 % off its twin on one part.
+2. The booster's excess fed into IADP, so that the amplifier's own tail grew: A moved no
+   faster, and the output fell to 0.975 V on one part.
+3. The entry clamp held three times longer: good at -20 C, but at ss and 85 C the output crept
+   up after the bias fell, to 1.15 V on 12 parts, because the low-power clamp charges B slowly.
+4. The clamp on the buffer's lines, for a larger offset that discharges B: the same creep.
+5. A catch on the unit line in low power: it engaged at tt and 27 C in regulation and raised
+   the output to 1.129 V.
+6. A sense on A that discharges B when A is low: the retention step's operating point at
+   ss_cold no longer converged, and at sf_cold the sense carried 1 nA.
+7. The amplifier at 1/4 unit where HOT is set: the clamp's level rose, to 1.199 V on one part.
+8. The second catch with the HOT buffer feed, without more compensation: the clamp loop rang,
+   16 mV peak to peak. The 6 pF joined when Z fell shared its charge with B and the output
+   jumped to 1.31 V at fs_hot; joined at the rise of RET at every corner, it held B up after
+   the entry at sf_cold (37 uA of retention ground current).
+
+The built version is the ratio booster, the second catch, the HOT buffer feed fed in as Z
+falls, and the 6 pF joined at the rise of RET where HOT is set (Retention range, "Large errors
+and the clamp in retention"). On the twelve failing parts it reads 1.0881 to 1.1264 V, and
+ret_entry is met at every corner.
+
+Retention operating points after the booster
+--------------------------------------------
+
+With the booster and the HOT compensation in the mode cell, the retention step's operating point
+at ss_cold with no load failed gmin and source stepping, and ngspice's transient operating point
+landed at 1.4966 V with the clamp on, so the bench printed an undershoot of 667 mV. Two causes
+were found by running the deck with one change at a time: a sense on A that discharged B
+(version 6 above), and the plate of the HOT capacitor floating between two off switches where HOT
+is not set. The plate is now tied to VSS there. The retention state in
+``benches/retention_state.sp`` then also sets the amplifier's output, the pass gate, the
+booster's and the capacitor's nodes and RSGB; with RSGB but without the booster's tail and
+reference nodes, both the retention step and the model bench's retention points converge at
+every corner without the transient operating point. Other sets that were run either lost the
+step's point at ss_cold or the model bench's point at code 0 (0.571 V).
+

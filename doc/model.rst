@@ -141,6 +141,9 @@ Parameters
    * - vos
      - Input offset at 1.8 V, 27 C and no load
      - Fit, output terms
+   * - vos_ret
+     - Input offset added in retention, where the amplifier runs on its low-power lines
+     - Fit, retention point at midscale
    * - line
      - Input-referred change with VIN
      - Fit, output terms
@@ -284,8 +287,9 @@ cell, as in the retention bench, because gmin stepping alone can stall there. Th
 because below 0.4 mA the output clamp holds the output in retention, and the model does not
 describe the clamp.
 
-The bench then fits the model to the active points only and simulates it with the same sources in
-one ngspice run at the active points and in another at the retention points. It writes
+The bench then fits the model to the active points, and ``vos_ret`` to the retention point at
+midscale, so that codes 0 and 31 judge the retention ratio. It simulates the model with the same
+sources in one ngspice run at the active points and in another at the retention points. It writes
 ``model.txt`` (the parameters) and ``points.txt`` (each point with both outputs, the step figures,
 and the retention points on lines that begin with ``retention``) into its run folder.
 
@@ -362,6 +366,8 @@ part's offset and load shift are given to it as ``vos`` and ``rload``. Its settl
 step is cleaner than the circuit's, whose tail comes from the bias and the slow poles that the model
 leaves out.
 
-In retention the model scales the ladder ratio and keeps the amplifier terms of the active fit. It
-does not describe the low-power legs of the retention range or the clamp that holds the output
-below 0.4 mA, so it is compared with the transistors in retention at 1 mA only.
+In retention the model scales the ladder ratio, keeps the amplifier terms of the active fit and
+adds one offset, ``vos_ret``. Without it the model read 0.6 to 3.2 mV below the transistors in
+retention (tt to sf_cold), because the low-power amplifier's offset differs from the active one.
+The model does not describe the low-power legs' dynamics or the clamp that holds the output below
+0.4 mA, so it is compared with the transistors in retention at 1 mA only.

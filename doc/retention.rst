@@ -2,7 +2,7 @@ Retention range
 ===============
 
 RET high moves the output from 1.400 V to 1.100 V for a tile whose clocks have stopped, with one
-trim code for both ranges, and cuts the regulator's own current to about 14 uA at tt with no load.
+trim code for both ranges, and cuts the regulator's own current to about 15 uA at tt with no load.
 The range is set in the ladder, the low-power legs and the edge timing in the mode cell
 ``nelvo_mode`` (cells/nelvo_mode.spice).
 
@@ -47,6 +47,36 @@ follower's, 96 um at L = 0.35 um, against a sink of 1/8 unit, raises HOT where t
 and fs_hot), and there the lines stay on PBIAS and NBIAS in retention: the amplifier keeps its
 active bias while the clamp returns the pass's leakage, which is far larger.
 
+Large errors and the clamp in retention
+---------------------------------------
+
+The low-power amplifier moves A at about 10 mV/us, so a large error after the entry or a load
+step is corrected slowly, while the output drains through the ladder at 3.4 mV/us with the pass
+off. A booster in the mode cell steps in only for large errors. It is a pfet pair of its own on
+FB and VREF with a tail of 1/4 unit, on only while the amplifier runs on its low-power lines.
+Each side is split into two halves, and one half's current is compared with twice the other
+side's half, so that current flows onto A only once FB stands more than nVt ln 2 (about 20 mV
+at -20 C) from VREF. The threshold is a ratio of like devices, and inside it the low-power loop
+keeps its own gain and its phase margin. Below the band the excess pulls A down one for one,
+and above it twice the excess pushes A up, where the clamp's catch passes it to the shunt. A
+stronger pull-down overshot after it let go, because the low-power amplifier then returns A
+only slowly.
+
+In retention the clamp must hold the output inside its window where the pass leaks more than
+the ladder draws (85 C at every corner, and -20 C at fs). The clamp's own catch engages with A
+about 0.2 V below VIN, where the amplifier's cascode load is in triode and the error that puts A
+there depends on the part. A second catch on A, 32 times the clamp's width over length, joins
+the clamp's B from the rise of RET and makes the clamp take over with A some 0.1 V lower. Its
+current at the clamp's offset, and so the clamp's level, changes little with mismatch.
+
+Where HOT is set, two more parts act in retention. Seven more units flow into the NBU line,
+fed in as Z falls so that G does not step, and the stronger pull-up holds G near VIN although
+the clamp holds A lower, so the pass leaks no more than without the second catch. With the
+stronger catch and pull-up the clamp loop rang at about 20 us at fs and -20 C (16 mV peak to
+peak), so 6 pF more are joined from B to VOUT from the rise of RET. Where HOT is not set, the
+plate of that capacitor is tied to VSS, so that it neither floats in an operating point nor
+holds B up after the entry at the cold corners, where a charged B left the shunt drawing 20 uA.
+
 Edges
 -----
 
@@ -68,37 +98,43 @@ RET is slowed where it acts:
 Figures
 -------
 
-From ``signoff run signoff/nelvo.toml`` in a clean clone at commit dd216fd (nominal part at each
-corner unless a row has samples; amplifier, buffer and enhancer extracted, the rest schematic):
+From ``signoff sim signoff/nelvo.toml BENCH --samples 0`` at each corner, and ``--samples 30`` for
+the trim bench, at commit f7d23d5 (nominal part at each corner unless a row has samples;
+amplifier, buffer and enhancer extracted, the rest schematic):
 
 ======================================== =============== ================================
 Row                                      Limit           Worst, where
 ======================================== =============== ================================
-ret_regulation, no load and 1 mA         1.067-1.133 V   1.1019 to 1.1288 V (ff_hot)
-ret_accuracy, 30 parts at each corner    1.067-1.133 V   0.8817 (ss_cold) to 1.1565 V, missed
-ret_ground_current, no load              20 uA           14.33 uA (sf_cold), 10.82 uA least
-ret_phase_margin, 1 mA                   45 deg          62.2 deg (ff_hot)
-ret_phase_margin_noload                  45 deg          59.6 deg (sf_cold)
-ret_undershoot, 0 to 1 mA in 10 us       100 mV          215.9 mV (tt), missed
-ret_overshoot, 1 mA to 0 in 10 us        100 mV          275.2 mV (ff_hot), missed
-ret_settling, 20 us after each edge      5 mV            162.1 mV (tt), missed
-ret_entry_low                            1.00 V          0.921 V (sf_cold, no load), missed
-ret_entry, 20 us after RET rises         1.067-1.133 V   1.0642 V (ss_cold), 1.149 V (sf_cold)
-ret_exit_high                            1.45 V          1.4335 V (sf_cold, no load)
-ret_exit, 10 us after RET falls          1.379-1.45 V    1.3987 to 1.424 V
+ret_regulation, no load and 1 mA         1.067-1.133 V   1.1002 to 1.107 V (tt)
+ret_accuracy, 30 parts at each corner    1.067-1.133 V   1.0729 (ss_cold) to 1.1317 V (ff_hot)
+ret_ground_current, no load              20 uA           16.28 uA (sf_cold), 11.33 uA least
+ret_phase_margin, 1 mA                   45 deg          58.8 deg (ff_hot)
+ret_phase_margin_noload                  45 deg          59.4 deg (sf_cold)
+ret_undershoot, 0 to 1 mA in 10 us       100 mV          185.1 mV (tt), missed
+ret_overshoot, 1 mA to 0 in 10 us        100 mV          236.1 mV (ss_cold), missed
+ret_settling, 20 us after each edge      5 mV            184.6 mV (ss_cold), missed
+ret_entry_low                            1.00 V          0.9914 V (sf_cold, no load), missed
+ret_entry, 20 us after RET rises         1.067-1.133 V   1.0816 to 1.1228 V
+ret_exit_high                            1.45 V          1.433 V (ff_hot, no load)
+ret_exit, 10 us after RET falls          1.379-1.45 V    1.3985 to 1.431 V
+model_retention, model against circuit   3 mV            0.88 mV (sf_cold, at a94ab7d)
 ======================================== =============== ================================
 
 At ff_hot and fs_hot the retention ground current is that of the pass's leakage returned by the
-clamp, 296 uA and 684 uA with no load (``signoff sim signoff/nelvo.toml iq --samples 0`` at 01e47e0, the
-same circuit). What is
-missed stands in ``signoff/pending`` with its figure, and its attempts are in doc/failures.rst.
+clamp, 457 uA and 871 uA with no load (``signoff sim signoff/nelvo.toml iq --samples 0`` at
+f7d23d5), 1.5 and 1.3 times their figures before the second catch and the HOT buffer feed
+(296 uA and 684 uA at 01e47e0), because the catch holds A lower and the feed does not lift G all
+the way back. What is missed stands in ``signoff/pending`` with its figure, and its attempts are
+in doc/failures.rst.
 
 =========== =============================================================================
 Port        Use
 =========== =============================================================================
 RET         retention select, 0 or VIN, gate load only
-VOUT        entry clamp's mirror
-A           amplifier output, source of the entry clamp's catch
+VOUT        entry clamp's mirror, plate of the HOT compensation
+A           amplifier output, source of the entry clamp's and the retention catch, booster output
+FB/VREF     booster inputs, gate load only
+CLB         the clamp's B, joined to the retention catch and, at HOT, to 6 pF more
 IADP        replica current, divided by 16 in retention
 PBIAS/NBIAS unit lines in, and the source of every line's current
 PCAS/NCAS   cascode lines in, for the feeds

@@ -18,6 +18,7 @@ module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RET);
 
     // output target, referred to the amplifier input
     (*type="instance"*) parameter real vos = 0;
+    (*type="instance"*) parameter real vos_ret = 0;
     (*type="instance"*) parameter real line = 0;
     (*type="instance"*) parameter real tc1 = 0;
     (*type="instance"*) parameter real tc2 = 0;
@@ -143,7 +144,7 @@ module nelvo(VIN, VSS, VOUT, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RET);
         rail = railterm(rail_top, drive, rail_width, rail_ceiling) - railterm(rail_bottom, level, rail_width, rail_ceiling);
 
         // output target
-        target = (V(VREF, VSS) + vos + line * (supply - vin_nom) + tc1 * dtemp + tc2 * dtemp * dtemp
+        target = (V(VREF, VSS) + vos + retention * vos_ret + line * (supply - vin_nom) + tc1 * dtemp + tc2 * dtemp * dtemp
                   - rload * iload + rail) / beta;
 
         // loop

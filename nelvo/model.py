@@ -109,6 +109,7 @@ class ModelParameters:
     rail_bottom: float = 0.2
     rail_width: float = 0.05
     gate_gain: float = 1.0
+    vos_ret: float = 0.0
 
     def items(self):
         return [(field.name, getattr(self, field.name)) for field in fields(self)]
@@ -203,7 +204,8 @@ def predict(parameters, points):
     vref = np.array([point.vref for point in points], dtype=float)
 
     def excess(vout):
-        return (vref + input_error(parameters, vin, temp, load, vout)) / beta(code, ret) - vout
+        offset = input_error(parameters, vin, temp, load, vout) + ret * parameters.vos_ret
+        return (vref + offset) / beta(code, ret) - vout
 
     # the excess falls as the output rises, from above zero at -1 V to below it above VIN
     low = np.full(len(points), -1.0)
@@ -465,6 +467,18 @@ def simulate_model(simulate, setup, parameters, points, name="model"):
 def simulate_model_step(simulate, setup, parameters, name="model_step"):
     lines = model_netlist(setup, "nelvo model, load step", parameters, load=STEP_LOAD)
     return harness.parse_figures(simulate(step_deck(lines), setup.folder, name), STEP_FIGURES)
+
+
+def fit_retention(parameters, held):
+    """The amplifier's extra offset in retention, where it runs on its low-power lines, from the
+    midscale point; the other retention points then judge it."""
+    middle = [reading for reading in held if reading.point.code == MIDSCALE]
+    if len(middle) != 1:
+        raise BenchError("the retention points need exactly one at midscale")
+    reading = middle[0]
+    base = replace(parameters, vos_ret=0.0)
+    error = reading.vout_v - predict(base, [reading.point])[0]
+    return replace(base, vos_ret=float(error * beta(MIDSCALE, 1)))
 
 
 def fit_load_step(simulate, setup, parameters, undershoot_mv):

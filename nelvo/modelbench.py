@@ -46,6 +46,7 @@ def main(environ=None, simulate=run_ngspice):
 
         parameters = model.fit(readings)
         parameters, model_step = model.fit_load_step(simulate, setup, parameters, transistor_step["undershoot_mv"])
+        parameters = model.fit_retention(parameters, held)
         parameters.write(setup.folder)
 
         modelled = model.simulate_model(simulate, setup, parameters, points)

@@ -171,6 +171,25 @@ def test_predict_retention(parameters):
         assert model.predict(parameters, held)[1] == pytest.approx(0.6 * 435 / 237, abs=1e-5)
 
 
+def test_fit_retention_offset():
+    # a part whose retention output stands 2 mV above the model at midscale
+    held = [Point(code, 1.8, 27.0, 0.001, ret=1) for code in (0, 16, 31)]
+    plain = model.predict(ModelParameters(), held)
+    readings = [model.Reading(point, volts + 0.002, 1.2) for point, volts in zip(held, plain)]
+    fitted = model.fit_retention(ModelParameters(), readings)
+    assert fitted.vos_ret == pytest.approx(0.002 * 237 / 435, rel=1e-6)
+    assert model.predict(fitted, held)[1] == pytest.approx(readings[1].vout_v, abs=1e-9)
+    active = [replace(point, ret=0) for point in held]
+    assert (model.predict(fitted, active) == model.predict(ModelParameters(), active)).all()
+
+
+def test_fit_retention_needs_midscale():
+    held = [Point(code, 1.8, 27.0, 0.001, ret=1) for code in (0, 31)]
+    readings = [model.Reading(point, 1.1, 1.2) for point in held]
+    with pytest.raises(BenchError):
+        model.fit_retention(ModelParameters(), readings)
+
+
 # fit
 
 @pytest.mark.parametrize("parameters, vdd, temp", [(COLD, 1.65, -20.0), (HOT, 1.95, 85.0)])

@@ -117,7 +117,7 @@ ret_entry_low                            1.00 V          0.9914 V (sf_cold, no l
 ret_entry, 20 us after RET rises         1.067-1.133 V   1.0816 to 1.1228 V
 ret_exit_high                            1.45 V          1.433 V (ff_hot, no load)
 ret_exit, 10 us after RET falls          1.379-1.45 V    1.3985 to 1.431 V
-model_retention, model against circuit   3 mV            0.88 mV (sf_cold, at a94ab7d)
+model_retention, model against circuit   3 mV            0.88 mV (sf_cold, at 859094e)
 ======================================== =============== ================================
 
 At ff_hot and fs_hot the retention ground current is that of the pass's leakage returned by the

@@ -7,6 +7,8 @@ xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo
 CL vout 0 1n
 IL vout 0 0.5m
 
+.options klu
+
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.g) @m.xdut.xclamp.xsh.msky130_fd_pr__nfet_01v8[id]

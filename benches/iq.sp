@@ -11,6 +11,8 @@ IL vout 0 pwl(0 0.5m 20u 0.5m 20.001u 0)
 * ground current is read after a transient because a failed operating point
 * would fall back to one silently; at 20 us the load goes and RET rises, and the
 * retention ground current is read 100 us later
+.options klu
+
 .control
 set num_threads=1
 save i(vg) v(vout)

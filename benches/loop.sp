@@ -21,6 +21,8 @@ IPG 0 gdrive dc 0 ac 0
 
 * tian: T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv from the voltage run, Ti from the current run
 * gain margin is read where the phase margin curve first falls through zero
+.options klu
+
 .control
 set num_threads=1
 op

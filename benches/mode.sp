@@ -8,7 +8,7 @@ CL vout 0 1n
 IL vout 0 {iload}
 
 * RET rises at 10 us and falls at 90 us, with 1 ns edges; entry read 20 us and exit 10 us after
-.options noopiter
+.options noopiter klu
 
 .control
 set num_threads=1

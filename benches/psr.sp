@@ -8,6 +8,8 @@ CL vout 0 1n
 IL vout 0 10m
 
 * trim pins follow the supply, as the fuse block's levels would
+.options klu
+
 .control
 set num_threads=1
 save v(vout)

@@ -9,7 +9,7 @@ IL vout 0 1m
 
 * RET high from the start; the operating point starts from the retention state of the mode
 * cell, where gmin stepping alone can stall
-.options noopiter
+.options noopiter klu
 .include benches/retention_state.sp
 
 .control

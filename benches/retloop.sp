@@ -16,7 +16,7 @@ IL vout 0 {iload}
 
 * RET high; every operating point starts from the retention state of the mode cell and a pass
 * gate near its light-load level, where gmin stepping alone can stall
-.options noopiter
+.options noopiter klu
 .nodeset v(xmode.y)=0 v(xmode.z)=0 v(xmode.rlp)={vdd} v(xmode.act)=0 v(xmode.rlb)={vdd} v(xmode.acb)=0 v(rsg)=0 v(xmode.yb)={vdd} v(xmode.ble)=0 v(xmode.enb)={vdd} v(xmode.q)=0 v(vout)=1.1 v(gpass)={vdd-0.4} v(gdrive)={vdd-0.4} v(a)={vdd-0.8}
 
 

@@ -8,7 +8,7 @@ CL vout 0 1n
 IL vout 0 pwl(0 0 20u 0 30u 1m 110u 1m 120u 0 200u 0)
 
 * RET high from the start, operating point from the retention state of the mode cell
-.options noopiter
+.options noopiter klu
 .include benches/retention_state.sp
 
 * rising edge ends at 30 us and falling edge at 120 us, each read 20 us later against the

@@ -9,6 +9,8 @@ RL vout 0 2.8k
 
 * supply and reference ramp from zero in 10 us, the trim pins with the supply;
 * resistive loads of 0.5 and 10 mA at 1.4 V, every node starting from zero
+.options klu
+
 .control
 set num_threads=1
 let high = @vs[dc]

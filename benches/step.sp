@@ -8,6 +8,8 @@ CL vout 0 1n
 IL vout 0 pwl(0 0.5m 5u 0.5m 6u 10m 16u 10m 17u 0.5m 27u 0.5m)
 
 * rising edge ends at 6 us and falling edge at 17 us, each judged from 2 us later
+.options klu
+
 .control
 set num_threads=1
 save v(vout)

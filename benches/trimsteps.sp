@@ -9,7 +9,7 @@ IL vout 0 0.5m
 
 * no operating point of this circuit converges by direct iteration from zero,
 * so each one goes straight to gmin stepping
-.options noopiter
+.options noopiter klu
 
 .control
 set num_threads=1

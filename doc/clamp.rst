@@ -41,6 +41,7 @@ G           pass gate, held at VIN during start-up
 PBIAS       gate of the catch
 NBIAS       gate of the offset sink
 START       low while the bias is not running (nelvo_bias)
+B           shunt gate, brought out for the retention catch and compensation of the mode cell
 =========== =============================================================================
 
 Start-up

@@ -63,15 +63,14 @@ stronger pull-down overshot after it let go, because the low-power amplifier the
 only slowly.
 
 In retention the clamp must hold the output inside its window where the pass leaks more than
-the ladder draws (85 C at every corner, and -20 C at fs). The clamp's own catch engages with A
+the ladder draws (85 C at tt and the fast corners, near it at ss, and -20 C at fs). The clamp's own catch engages with A
 about 0.2 V below VIN, where the amplifier's cascode load is in triode and the error that puts A
 there depends on the part. A second catch on A, 32 times the clamp's width over length, joins
-the clamp's B from the rise of RET and makes the clamp take over with A some 0.1 V lower. Its
-current at the clamp's offset, and so the clamp's level, changes little with mismatch.
+the clamp's B from the rise of RET and makes the clamp take over with A some 0.1 V lower.
 
 Where HOT is set, two more parts act in retention. Seven more units flow into the NBU line,
-fed in as Z falls so that G does not step, and the stronger pull-up holds G near VIN although
-the clamp holds A lower, so the pass leaks no more than without the second catch. With the
+fed in as Z falls so that G does not step, and the stronger pull-up holds G nearer VIN although
+the clamp holds A lower, which limits the pass's leakage into the clamp (Figures). With the
 stronger catch and pull-up the clamp loop rang at about 20 us at fs and -20 C (16 mV peak to
 peak), so 6 pF more are joined from B to VOUT from the rise of RET. Where HOT is not set, the
 plate of that capacitor is tied to VSS, so that it neither floats in an operating point nor

@@ -122,8 +122,8 @@ def netlist(setup, title, load="dc 0.5m", header=None):
         f"IL vout 0 {load}",
         "",
         "* the direct iteration from zero never converges in this circuit, so every op",
-        "* starts with gmin stepping",
-        ".options noopiter",
+        "* starts with gmin stepping; klu solves these decks about a tenth faster",
+        ".options noopiter klu",
         "",
     ]
 

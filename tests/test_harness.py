@@ -31,7 +31,7 @@ def test_deck(setup):
     assert f'.include "{harness.SOURCES}"' in lines
     for path in harness.UPPER_CELLS:
         assert f'.include "{path}"' in lines
-    for line in ("xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo", "CL vout 0 1n", "set num_threads=1", ".options noopiter"):
+    for line in ("xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo", "CL vout 0 1n", "set num_threads=1", ".options noopiter klu"):
         assert line in lines
     assert lines.count("op") == 2 and lines.count("destroy all") == 2
     first = lines[:lines.index("echo nelvo_point 0")]

@@ -269,7 +269,7 @@ def test_transistor_deck(setup):
     points = [Point(16, 1.8, 27.0, 0.005), Point(3, 1.65, -20.0, 0.0005)]
     lines = model.transistor_deck(setup, points).splitlines()
     assert lines.count(f"print v(vout) v({model.LEVEL_NET})") == 2
-    assert ".options noopiter" in lines and "xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo" in lines
+    assert ".options noopiter klu" in lines and "xdut vin 0 vout vref t4 t3 t2 t1 t0 ret nelvo" in lines
     assert "alter VRETC dc=1" not in lines
     assert not any("retention_state" in line for line in lines)
 

@@ -17,7 +17,8 @@ IL vout 0 pwl(0 0.5m 20u 0.5m 20.001u 0)
 set num_threads=1
 save i(vg) v(vout)
 alter @vretc[pwl] = [ 0 0 20u 0 20.001u 1 ]
-tran 10n 140u
+* steps of 100 ns at most: the currents stay within 0.2 % of 10 ns steps, at a third of the time
+tran 10n 140u 0 100n
 meas tran ignd avg i(vg) from=15u to=20u
 meas tran vout_end find v(vout) at=20u
 let ignd_ua = ignd*1e6

@@ -14,7 +14,8 @@ IL vout 0 {iload}
 set num_threads=1
 alter @vretc[pwl] = [ 0 0 10u 0 10.001u 1 90u 1 90.001u 0 ]
 save v(vout)
-tran 20n 120u
+* steps of 100 ns at most: the figures stay within 0.6 mV of 20 ns steps, at half the time
+tran 20n 120u 0 100n
 wrdata mode.dat v(vout)
 meas tran entry_low min v(vout) from=10u to=90u
 meas tran entry find v(vout) at=30u

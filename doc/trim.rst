@@ -175,10 +175,13 @@ mismatch draw, and each run sends only its control lines.
 2. The last run takes the chosen code at VIN 1.65, 1.80 and 1.95 V, -20, 27 and 85 C, and 0.5 and
    10 mA, as three ramps in a transient, one a temperature. Each ramp starts from one gmin-stepped
    operating point and moves supply and load through their six pairs, one at a time, over 10 us,
-   and holds each pair for 50 us; the output is read at the end of each plateau. On samples 1 to
-   30 at sf_cold and 1 to 3 at the other four corners the readings agree with separate operating
-   points to 0.02 mV, the printed resolution, and the run costs two operating points' time instead
-   of eighteen.
+   and holds each pair for 40 us; the output is read at the end of each plateau. With 50 us
+   plateaus, samples 1 to 30 at sf_cold and 1 to 3 at the other four corners agreed with separate
+   operating points to 0.02 mV, the printed resolution; the 40 us plateaus read within 12 uV of
+   the 50 us ones over the 30 samples at fs_hot and sf_cold (``signoff sim signoff/nelvo.toml trim
+   --samples 30`` at 6bc24c6 and with the shorter plateaus), and the run costs two operating
+   points' time instead of eighteen. The retention points follow, one entry with RET rising and
+   held 100 us, then a 50 us plateau at 1 mA, at 1.95 V and at -20 and 85 C only.
 
 No operating point of this circuit converges by direct iteration from zero, so every run sets
 ``.options noopiter`` and each ``op`` goes straight to gmin stepping, about 1000 iterations and

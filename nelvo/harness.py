@@ -155,8 +155,11 @@ def op_lines(points):
 # starts from the solution before it, where a new op would need gmin stepping.
 # Plateaus of 40 us read within 6 uV of the op on one sample at sf_cold, -20
 # and 85 C; at 50 us, 42 samples at the five corners agree to 0.02 mV as printed.
+# The active plateaus are 40 us to hold CI's CPU budget; a retention plateau
+# follows a step that the low-power loop settles slowly, so it keeps 50 us.
 RAMP_S = 10e-6
-PLATEAU_S = 50e-6
+PLATEAU_S = 40e-6
+RETENTION_PLATEAU_S = 50e-6
 STEP_S = 1e-6
 # the first plateau in retention holds the entry, which the slow low-power loop ends
 ENTRY_S = 100e-6
@@ -171,7 +174,10 @@ def ramp_schedule(points):
             t += RAMP_S
         times.append(t)
         entry = point.ret and (index == 0 or not points[index - 1].ret)
-        t += ENTRY_S if entry else PLATEAU_S
+        if entry:
+            t += ENTRY_S
+        else:
+            t += RETENTION_PLATEAU_S if point.ret else PLATEAU_S
         times.append(t)
         reads.append(t)
     return times, reads

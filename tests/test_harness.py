@@ -159,13 +159,20 @@ def test_ramp_lines():
     assert "alter @et4[gain]=1" in lines and "alter @et2[gain]=1" in lines
     supply = next(line for line in lines if line.startswith("alter @vs[pwl]"))
     load = next(line for line in lines if line.startswith("alter @il[pwl]"))
-    assert supply == "alter @vs[pwl] = [ 0 1.65 5e-05 1.65 6e-05 1.65 0.00011 1.65 0.00012 1.8 0.00017 1.8 ]"
-    assert load == "alter @il[pwl] = [ 0 0.0005 5e-05 0.0005 6e-05 0.01 0.00011 0.01 0.00012 0.01 0.00017 0.01 ]"
-    assert lines.index("destroy all") < lines.index("tran 1e-06 0.000172 0 1e-06")
+    assert supply == "alter @vs[pwl] = [ 0 1.65 4e-05 1.65 5e-05 1.65 9e-05 1.65 0.0001 1.8 0.00014 1.8 ]"
+    assert load == "alter @il[pwl] = [ 0 0.0005 4e-05 0.0005 5e-05 0.01 9e-05 0.01 0.0001 0.01 0.00014 0.01 ]"
+    assert lines.index("destroy all") < lines.index("tran 1e-06 0.000142 0 1e-06")
     assert [line for line in lines if line.startswith("echo")] == [f"echo nelvo_point {n}" for n in (6, 7, 8)]
-    assert "meas tran level8 find v(vout) at=0.00017" in lines
+    assert "meas tran level8 find v(vout) at=0.00014" in lines
     text = "m\nnelvo_point 0\nvout_read0 = 1.4010000000e+00\nlevel1 = 1.3e+00\nnelvo_point 1\nvout_read1 = 1.399e+00\n"
     assert parse_points(text, 2) == [1.401, 1.399]
+
+
+def test_ramp_schedule_retention():
+    points = [Point(20, 1.95, -20.0, 0.0005), Point(20, 1.95, -20.0, 0.0, ret=1), Point(20, 1.95, -20.0, 0.001, ret=1)]
+    times, reads = harness.ramp_schedule(points)
+    assert reads == pytest.approx([40e-6, 150e-6, 210e-6])
+    assert times == pytest.approx([0, 40e-6, 50e-6, 150e-6, 160e-6, 210e-6])
 
 
 def test_ramp_mixed_points():

@@ -211,8 +211,8 @@ Retention range
 ---------------
 
 RET high selects the retention range: 435/553 of the active output at the same trim code, 1.10 V
-for 1.400 V, for loads of 0 to 1 mA (doc/retention.rst). Figures from ``signoff sim
-signoff/nelvo.toml`` at each corner at commit f7d23d5, amplifier, buffer and enhancer extracted,
+for 1.400 V, for loads of 0 to 1 mA (doc/retention.rst). Figures from ``signoff run
+signoff/nelvo.toml`` in a clean clone at commit 8669a55, amplifier, buffer and enhancer extracted,
 the rest schematic; the rows marked missed are open in ``signoff/pending``.
 
 .. list-table::
@@ -227,10 +227,10 @@ the rest schematic; the rows marked missed are open in ``signoff/pending``.
      - 1.1002 to 1.107 V (tt)
    * - output after the active trim, 30 parts a corner (ret_accuracy)
      - 1.067 to 1.133 V
-     - 1.0729 (ss_cold) to 1.1317 V (ff_hot)
+     - 1.0803 to 1.1317 V (ff_hot)
    * - ground current with no load, tt and cold corners (ret_ground_current)
      - 20 uA
-     - 16.28 uA (sf_cold)
+     - 16.29 uA (sf_cold)
    * - phase margin at 1 mA (ret_phase_margin)
      - 45 deg
      - 58.8 deg (ff_hot)
@@ -245,16 +245,16 @@ the rest schematic; the rows marked missed are open in ``signoff/pending``.
      - 184.6 mV (ss_cold), missed; met at ff_hot and fs_hot
    * - lowest output after RET rises (ret_entry_low)
      - 1.00 V
-     - 0.9914 V (sf_cold, no load), missed
+     - 0.9909 V (sf_cold, no load), missed
    * - output 20 us after RET rises (ret_entry)
      - 1.067 to 1.133 V
-     - 1.0816 V (ss_cold) to 1.1228 V (tt)
+     - 1.0811 V (ss_cold) to 1.1227 V (tt)
    * - highest output after RET falls (ret_exit_high)
      - 1.45 V
      - 1.433 V (ff_hot)
    * - output 10 us after RET falls (ret_exit)
      - 1.379 to 1.45 V
-     - 1.3985 to 1.431 V
+     - 1.3986 to 1.4307 V
 
 With no load at ff_hot and fs_hot the retention ground current is the pass's leakage returned by
 the clamp, 457 uA and 871 uA (``signoff sim signoff/nelvo.toml iq --samples 0`` at f7d23d5).

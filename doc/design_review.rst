@@ -246,8 +246,8 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        (doc/retention.rst).
      - ret_phase_margin_noload and ret_phase_margin rows; ret_accuracy row (30 samples)
      - margin with no load 59.4 deg or more (sf_cold), and 58.8 deg or more at 1 mA (ff_hot);
-       ret_accuracy 1.0729 to 1.1317 V over 30 parts at each corner, after the retention booster
-       and catch were added (``signoff sim signoff/nelvo.toml`` at each corner at f7d23d5)
+       ret_accuracy 1.0803 to 1.1317 V over 30 parts at each corner, after the retention booster
+       and catch were added (``signoff run signoff/nelvo.toml`` in a clean clone at 8669a55)
    * - N5
      - Three statements of the plan were wrong: the retention switch's leakage, the clamp's part in
        the falling edge, and a CPU budget of 60 minutes.

@@ -419,3 +419,14 @@ reference nodes, both the retention step and the model bench's retention points 
 every corner without the transient operating point. Other sets that were run either lost the
 step's point at ss_cold or the model bench's point at code 0 (0.571 V).
 
+CI's CPU time with the retention booster
+----------------------------------------
+
+The first clean-clone CI run with the booster and the HOT compensation (at 5bbf4e7) passed but
+took 97.6 CPU-minutes against the budget of 90, on 8 cores. Three changes brought it back, each
+measured in a clean-clone run: KLU as the solver of every bench but the noise bench and of the
+harness's decks (93.9 CPU-minutes at 8a81f02, same figures on the decks compared); a maximum time
+step for the start-up, mode, retention step, ground current and load step benches, whose default
+maximum step had been their print step of 10 to 20 ns (88.9 at 6bc24c6, figures within 0.6 mV);
+and 40 us active plateaus in the trim bench (81.3 at 8669a55, readings within 12 uV).
+

@@ -97,26 +97,25 @@ RET is slowed where it acts:
 Figures
 -------
 
-From ``signoff sim signoff/nelvo.toml BENCH --samples 0`` at each corner, and ``--samples 30`` for
-the trim bench, at commit f7d23d5 (nominal part at each corner unless a row has samples;
-amplifier, buffer and enhancer extracted, the rest schematic):
+From ``signoff run signoff/nelvo.toml`` in a clean clone at commit 8669a55 (nominal part at each
+corner unless a row has samples; amplifier, buffer and enhancer extracted, the rest schematic):
 
 ======================================== =============== ================================
 Row                                      Limit           Worst, where
 ======================================== =============== ================================
 ret_regulation, no load and 1 mA         1.067-1.133 V   1.1002 to 1.107 V (tt)
-ret_accuracy, 30 parts at each corner    1.067-1.133 V   1.0729 (ss_cold) to 1.1317 V (ff_hot)
-ret_ground_current, no load              20 uA           16.28 uA (sf_cold), 11.33 uA least
+ret_accuracy, 30 parts at each corner    1.067-1.133 V   1.0803 to 1.1317 V (ff_hot)
+ret_ground_current, no load              20 uA           16.29 uA (sf_cold), 11.33 uA least
 ret_phase_margin, 1 mA                   45 deg          58.8 deg (ff_hot)
 ret_phase_margin_noload                  45 deg          59.4 deg (sf_cold)
 ret_undershoot, 0 to 1 mA in 10 us       100 mV          185.1 mV (tt), missed
 ret_overshoot, 1 mA to 0 in 10 us        100 mV          236.1 mV (ss_cold), missed
 ret_settling, 20 us after each edge      5 mV            184.6 mV (ss_cold), missed
-ret_entry_low                            1.00 V          0.9914 V (sf_cold, no load), missed
-ret_entry, 20 us after RET rises         1.067-1.133 V   1.0816 to 1.1228 V
+ret_entry_low                            1.00 V          0.9909 V (sf_cold, no load), missed
+ret_entry, 20 us after RET rises         1.067-1.133 V   1.0811 to 1.1227 V
 ret_exit_high                            1.45 V          1.433 V (ff_hot, no load)
-ret_exit, 10 us after RET falls          1.379-1.45 V    1.3985 to 1.431 V
-model_retention, model against circuit   3 mV            0.88 mV (sf_cold, at 859094e)
+ret_exit, 10 us after RET falls          1.379-1.45 V    1.3986 to 1.4307 V
+model_retention, model against circuit   3 mV            0.88 mV (sf_cold)
 ======================================== =============== ================================
 
 At ff_hot and fs_hot the retention ground current is that of the pass's leakage returned by the

@@ -179,7 +179,7 @@ mismatch draw, and each run sends only its control lines.
    plateaus, samples 1 to 30 at sf_cold and 1 to 3 at the other four corners agreed with separate
    operating points to 0.02 mV, the printed resolution; the 40 us plateaus read within 12 uV of
    the 50 us ones over the 30 samples at fs_hot and sf_cold (``signoff sim signoff/nelvo.toml trim
-   --samples 30`` at 6bc24c6 and with the shorter plateaus), and the run costs two operating
+   --samples 30`` at f7d23d5 and at 8669a55), and the run costs two operating
    points' time instead of eighteen. The retention points follow, one entry with RET rising and
    held 100 us, then a 50 us plateau at 1 mA, at 1.95 V and at -20 and 85 C only.
 

@@ -104,15 +104,15 @@ Figures beside the rows, from the same runs:
 | clamp level, output above its 0.5 mA value where the shunt sinks 10 uA | 47.2 mV | 53.5 mV | 34.3 mV | 71.5 mV | 5.2 mV |
 | highest output on a release from 0.5 mA to no load (clamp bench) | 1.4333 V | 1.4351 V | 1.5485 V | 1.4274 V | 1.6390 V |
 
-The retention rows, from `signoff sim signoff/nelvo.toml` at each corner at commit f7d23d5
+The retention rows, from `signoff run signoff/nelvo.toml` in a clean clone at commit 8669a55
 (amplifier, buffer and enhancer extracted, the rest schematic), are in doc/retention.rst: the
-output is held at 1.1002 to 1.107 V at midscale with no load and 1 mA, and at 1.0729 to 1.1317 V
+output is held at 1.1002 to 1.107 V at midscale with no load and 1 mA, and at 1.0803 to 1.1317 V
 after the active trim over 30 parts at each corner; the ground current with no load is 16.3 uA or
 less at tt and the cold corners; the margin is 58.8 deg or more at 1 mA and 59.4 deg or more with
 no load; the output 20 us after RET rises is inside the window at every corner. The retention
 step at tt and the cold corners and the lowest output of the entry at sf_cold are not met yet
-(`signoff/pending`). The same runs give an undershoot of 104.0 mV at fs_hot and an accuracy of
-1.3844 to 1.4189 V over 30 parts.
+(`signoff/pending`). The same run gives an undershoot of 104.0 mV at fs_hot, an accuracy of
+1.3844 to 1.4189 V over 30 parts and a margin under mismatch of 52.8 deg (ff_hot).
 
 The dynamic rows are specified from 0.5 mA. Below it the output holds its level down to no load:
 the pass regulates alone at tt and the cold corners, and the clamp returns the pass's leakage at

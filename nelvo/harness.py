@@ -236,9 +236,9 @@ def ramp_deck(setup, title, groups, header=None, after=None, saved="vout"):
     return control_deck(setup, title, control, header, saved)
 
 
-def control_deck(setup, title, control, header=None, saved="vout"):
-    """The regulator's netlist with one control block of the given lines."""
-    lines = netlist(setup, title, header=header)
+def control_deck(setup, title, control, header=None, saved="vout", extra=()):
+    """The regulator's netlist, any extra netlist lines, and one control block of the given lines."""
+    lines = netlist(setup, title, header=header) + list(extra)
     lines += [".control", "set num_threads=1", "set numdgt=10", f"save {saved}"]
     lines += control
     lines += [".endc", ".end", ""]

@@ -267,12 +267,8 @@ def transistor_deck(setup, points, title="nelvo model fit"):
 
     # a retention op starts from the mode cell's retention state, where gmin
     # stepping alone can stall
-    lines = harness.netlist(setup, f"{title}, retention")
-    lines += [f'.include "{RETENTION_STATE}"', ""]
-    lines += [".control", "set num_threads=1", "set numdgt=10", f"save vout {LEVEL_NET}"]
-    lines += mode_lines(points) + control
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return harness.control_deck(setup, f"{title}, retention", mode_lines(points) + control,
+                                saved=f"vout {LEVEL_NET}", extra=[f'.include "{RETENTION_STATE}"', ""])
 
 
 def parse_levels(text, count):

@@ -151,7 +151,9 @@ Output before and after trim
 
 Before trim the output at midscale spreads with the amplifier's offset and the mismatch of the
 ladder and bias, and the reference adds its ±3 % (±42 mV at the output). One trim at 27 C, 1.80 V
-and 5 mA brings every part within the band below over the whole supply, temperature and load range.
+and 5 mA brings every part within the band at tt, ss_cold, ff_hot and sf_cold. At fs_hot a part in
+the high tail of the mismatch spread fails it at 85 C, 1.95 V and 0.5 mA, where the pass runs at
+its leakage floor.
 Both columns come from the 30 mismatch samples of the accuracy row at each corner, from the trim
 bench of ``signoff run signoff/nelvo.toml`` in a clean clone at commit 439bd44 (the reading at code
 16 scaled to the nominal 0.600 V reference, and the eighteen conditions after trim). Extracted.
@@ -201,9 +203,10 @@ ss_cold and 13.3 deg at sf_cold, where the pass carries only the ladder's curren
 fs_hot, where the clamp holds the output, it reads 69.1 and 92.1 deg (``signoff sim
 signoff/nelvo.toml loop --corner CORNER --samples 0 --at iload=0.0``, extracted). A step from no
 load to 10 mA in 1 us undershoots by 340 mV at tt, 265 mV at ff_hot and 137 mV at fs_hot (a scratch
-deck on the extracted core, outside the project's benches), and a release from 0.5 mA to no load
-lifts the output to 1.549 V at ff_hot and 1.639 V at fs_hot for a few microseconds while the clamp
-turns on (clamp bench). A tile that idles below 0.5 mA and must keep the dynamic figures should
+deck on the extracted core, outside the project's benches), and 0.5 mA to no load in four steps
+40 us apart lifts the output to 1.549 V at ff_hot and 1.639 V at fs_hot for a few microseconds
+while the clamp turns on (clamp bench). A single fall from 0.5 mA to no load lifts the output
+further, because the clamp starts from rest. A tile that idles below 0.5 mA and must keep the dynamic figures should
 keep a bleed load of 0.5 mA on VOUT.
 
 

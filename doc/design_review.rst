@@ -2,7 +2,7 @@ Design review
 =============
 
 The regulator is built around eight findings on the architecture (R1 to R8), eight on the circuit
-at the kit's skewed corners (C1 to C8), six on the built regulator (D1 to D6) and five on the plan
+at the kit's skewed corners (C1 to C8), seven on the built regulator (D1 to D7) and five on the plan
 of the output clamp and the retention range (N1 to N5). Each is a case that breaks, or would break, the
 regulator. The table gives its severity, the fix in the design, the test or run that covers it and
 the figure that run gives. Figures are those of the drawn and extracted core at the five corners
@@ -212,6 +212,13 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        and 5 mA)
      - 53.5 deg or more over 30 samples (ff_hot); 61.4 deg or more at 1 to 5 mA (ff_hot, 1 mA,
        probe at G)
+   * - D7
+     - After trim a high-tail part at fs_hot fails the band at 85 C, 1.95 V and 0.5 mA, where the
+       pass runs at its leakage floor (C5).
+     - serious
+     - None yet.
+     - accuracy row, 30 samples
+     - 1.42115 V on one part of one draw (accuracy_margin in ``signoff/pending``)
    * - N1
      - A clamp with its own input pair on FB sits 8.7 mV sigma from the trimmed output, so that
        39 % of parts fall outside a 5 to 20 mV band.
@@ -220,8 +227,9 @@ tt, ss_cold, ff_hot, sf_cold and fs_hot, from the runs of ``make datasheet`` at 
        loop cannot use reaches it, so the amplifier's standing currents and their mismatch never
        do.
      - clamp_off row (30 samples, five corners); clamp bench
-     - clamp current at most 0.0036 uA in regulation (fs_hot); the level at 10 uA is 5.2 mV at
-       fs_hot but 34.3 to 71.5 mV elsewhere (clamp_band in ``signoff/pending``)
+     - clamp current at most 0.0036 uA in regulation (fs_hot), read 40 us after each change; the
+       level at 10 uA is 5.2 mV at fs_hot but 34.3 to 71.5 mV elsewhere (clamp_band in
+       ``signoff/pending``)
    * - N2
      - Below 0.5 mA the loop has about 12 deg of margin at no load.
      - serious

@@ -264,7 +264,9 @@ def figures(runs):
     add("Pass gate below VIN at no load", "midscale", "mV", "dc", 1, lambda r: r.figure("gate_room_v") * 1e3)
     add("Clamp level", "output above its 0.5 mA value where the shunt sinks 10 uA", "mV", "clamp", 1,
         lambda r: r.figure("clamp_level_mv"))
-    add("Highest output through load steps", "0.5 mA down to no load, 1 us edges", "V", "clamp", 4,
+    add("Highest output through load steps",
+        "0.5 mA to no load in four steps 40 us apart, 1 us edges; a single fall from 0.5 mA to no load "
+        "lifts the output further, because the clamp starts from rest", "V", "clamp", 4,
         lambda r: r.figure("release_highest_v"))
     add("Highest output through load steps", "no load to 0.2 mA driven in, 1 us edges", "V", "clamp", 4,
         lambda r: r.figure("driven_highest_v"))

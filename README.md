@@ -88,7 +88,7 @@ with the corner where it falls.
 | trim yield on the model, 500 draws (yield bench) | 99 % | 99.2 % | sf_cold |
 | output with no load (noload) | 1.379 to 1.45 V | 1.3994 to 1.4345 V | sf_cold, ff_hot |
 | highest output on 1 us and 10 us supply ramps (startup_peak) | 1.50 V | 1.4348 V | ff_hot, no load |
-| clamp current while regulating, 30 mismatch samples (clamp_off) | 2 uA | 0.0036 uA | fs_hot |
+| clamp current while regulating, 30 mismatch samples, read 40 us after each change (clamp_off) | 2 uA | 0.0036 uA | fs_hot |
 | phase margin at 0.5 mA, 30 mismatch samples (phase_margin_mismatch) | 50 deg | 53.5 deg | ff_hot, probe at G |
 | phase margin at 1, 2 and 5 mA (phase_margin_load) | 50 deg | 61.4 deg | ff_hot, 1 mA, probe at G |
 
@@ -102,7 +102,9 @@ Figures beside the rows, from the same runs:
 | lowest load in the regulation band (minload) | 0 | 0 | 0.18 mA | 0 | 0 |
 | VIN less G with no load | 69.7 mV | 294.1 mV | 20.8 mV | 354.4 mV | 39.4 mV |
 | clamp level, output above its 0.5 mA value where the shunt sinks 10 uA | 47.2 mV | 53.5 mV | 34.3 mV | 71.5 mV | 5.2 mV |
-| highest output on a release from 0.5 mA to no load (clamp bench) | 1.4333 V | 1.4351 V | 1.5485 V | 1.4274 V | 1.6390 V |
+| highest output, 0.5 mA to no load in four steps 40 us apart (clamp bench) | 1.4333 V | 1.4351 V | 1.5485 V | 1.4274 V | 1.6390 V |
+
+A single fall from 0.5 mA to no load lifts the output further, because the clamp starts from rest.
 
 The retention rows, from `signoff run signoff/nelvo.toml` in a clean clone at commit 8669a55
 (amplifier, buffer and enhancer extracted, the rest schematic), are in doc/retention.rst: the
@@ -124,9 +126,10 @@ figures while idle should keep 0.5 mA of load.
 ## Output before and after trim
 
 Before trim the output at midscale spreads with the amplifier's offset and the mismatch of the
-ladder and bias, and the reference adds its own ±3 % (±42 mV at the output). After one trim at
-27 C, 1.80 V and 5 mA the output stays within the band below over the whole supply, temperature
-and load range. Both columns come from the 30 mismatch samples of the accuracy row at each corner
+ladder and bias, and the reference adds its own ±3 % (±42 mV at the output). One trim at 27 C,
+1.80 V and 5 mA brings every part within the band at tt, ss_cold, ff_hot and sf_cold. At fs_hot a
+part in the high tail of the mismatch spread fails it at 85 C, 1.95 V and 0.5 mA, where the pass
+runs at its leakage floor. Both columns come from the 30 mismatch samples of the accuracy row at each corner
 (the trim bench of the CI run in a clean clone at commit 439bd44): the trim
 bench's reading at code 16, scaled to the nominal 0.600 V reference, and its eighteen conditions
 after trim.

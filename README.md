@@ -68,16 +68,17 @@ The rows come from `signoff run signoff/nelvo.toml` (the CI command) in a clean 
 439bd44, and the figures beside them from the runs of `make datasheet` at the same commit
 (`signoff sim signoff/nelvo.toml BENCH --corner CORNER --samples 0` at the five corners). All are
 extracted for the drawn core and schematic for the rest. The worst value over the corners is given,
-with the corner where it falls.
+with the corner where it falls. Two rows name a later run, `signoff run signoff/nelvo.toml` in a
+clean clone at commit 7cafbc9.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | regulation at midscale, 0.5 and 10 mA | 1.379 to 1.421 V | 1.3917 to 1.4087 V | sf_cold 10 mA, fs_hot 0.5 mA |
 | accuracy after one trim at 27 C, 30 mismatch samples | 1.379 to 1.421 V | 1.3843 to 1.4190 V | ss_cold, fs_hot |
 | undershoot, 0.5 to 10 mA in 1 us into 1 nF | 150 mV | 113.6 mV | fs_hot |
-| settling from 2 us after either edge | 14 mV | 6.81 mV | fs_hot, falling edge |
+| settling from 2 us after either edge | 14 mV | 9.94 mV | fs_hot, falling edge (clean-clone sign-off run at 7cafbc9) |
 | phase margin at 0.5 and 10 mA, probes at FB and at G | 50 deg | 56.6 deg | ff_hot, 0.5 mA, probe at G |
-| ground current at 0.5 mA, tt | 90 uA | 39.6 uA | tt |
+| ground current at 0.5 mA, tt | 90 uA | 47.7 uA | tt (clean-clone sign-off run at 7cafbc9) |
 | supply rejection at 10 kHz, 10 mA, 1.8 V | 40 dB | 41.9 dB | fs_hot |
 | trim step, reference at 0.582 and 0.618 V | 4 to 8 mV | 5.03 to 6.90 mV | fs_hot, ss_cold |
 | trim span about midscale | 60 mV | 84.4 mV | fs_hot |

@@ -206,8 +206,8 @@ load to 10 mA in 1 us undershoots by 340 mV at tt, 265 mV at ff_hot and 137 mV a
 deck on the extracted core, outside the project's benches), and 0.5 mA to no load in four steps
 40 us apart lifts the output to 1.549 V at ff_hot and 1.639 V at fs_hot for a few microseconds
 while the clamp turns on (clamp bench). A single fall from 0.5 mA to no load lifts the output
-further, because the clamp starts from rest. A tile that idles below 0.5 mA and must keep the dynamic figures should
-keep a bleed load of 0.5 mA on VOUT.
+further, because the clamp starts from rest. A tile that idles below 0.5 mA and must keep the
+dynamic figures should keep a bleed load of 0.5 mA on VOUT.
 
 
 Retention range

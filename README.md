@@ -130,10 +130,9 @@ Before trim the output at midscale spreads with the amplifier's offset and the m
 ladder and bias, and the reference adds its own ±3 % (±42 mV at the output). One trim at 27 C,
 1.80 V and 5 mA brings every part within the band at tt, ss_cold, ff_hot and sf_cold. At fs_hot a
 part in the high tail of the mismatch spread fails it at 85 C, 1.95 V and 0.5 mA, where the pass
-runs at its leakage floor. Both columns come from the 30 mismatch samples of the accuracy row at each corner
-(the trim bench of the CI run in a clean clone at commit 439bd44): the trim
-bench's reading at code 16, scaled to the nominal 0.600 V reference, and its eighteen conditions
-after trim.
+runs at its leakage floor. Both columns come from the 30 mismatch samples of the accuracy row at
+each corner (the trim bench of the CI run in a clean clone at commit 439bd44): the trim bench's
+reading at code 16, scaled to the nominal 0.600 V reference, and its eighteen conditions after trim.
 
 | Corner | Midscale before trim, nominal reference | Sigma before trim | After trim, reference ±3 % |
 |---|---|---|---|
